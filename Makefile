@@ -1,0 +1,21 @@
+# liavga: netlists from the sources, tests and sign-off
+include rtl/decoder.mk
+include xschem/xschem.mk
+
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists signoff check
+
+all: netlists
+
+netlists: sheets schematics decoder
+
+signoff: netlists
+	signoff run signoff/liavga.toml
+
+# Every configuration is run even when one fails, so the pending list is printed in full.
+check: netlists
+	python3 -m pytest -q tests
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status

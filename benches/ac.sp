@@ -1,0 +1,65 @@
+liavga ac: gain at 1 MHz for codes 0 to 4, steps and bandwidth
+.include fixture.inc
+.param code=0
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+
+Vdd vdd 0 {vdd}
+Vsourcep sp 0 dc {vicm} ac 0.5
+Vsourcen sn 0 dc {vicm} ac -0.5
+Vg0 g0 0 {vdd*bit0}
+Vg1 g1 0 {vdd*bit1}
+Vg2 g2 0 {vdd*bit2}
+
+.control
+set gt_ok = 0
+foreach code 0 1 2 3 4
+  alterparam code=$code
+  reset
+  op
+
+  * GROUP GATES
+  * GTk must sit at VCTRL exactly when the code is k or more, and at VSS otherwise.
+  let vctrl = v(xdut.vctrl)
+  let bad = 0
+  foreach group 0 1 2 3 4
+    let gate = v(xdut.gt{$group})
+    if $group <= $code
+      if abs(gate - vctrl) > 0.01
+        let bad = bad + 1
+      end
+    else
+      if abs(gate) > 0.01
+        let bad = bad + 1
+      end
+    end
+  end
+  if bad = 0
+    let count = $gt_ok + 1
+    set gt_ok = $&count
+  end
+  if $code = 4
+    let gm = @n.xdut.xcore.xm1.nsg13_lv_nmos[gm] * 1000
+    set gm1 = $&gm
+  end
+
+  ac dec 40 100k 1g
+  let gain = db(v(outp) - v(outn))
+  meas ac gain{$code}_db find gain at=1e6
+  set gain{$code} = $&gain{$code}_db
+  if $code = 4
+    let corner_db = gain4_db - 3
+    meas ac bw4_hz when gain=corner_db fall=1
+    let bw4_mhz = bw4_hz / 1e6
+    print bw4_mhz
+  end
+end
+
+let step1_db = $gain1 - $gain0
+let step2_db = $gain2 - $gain1
+let step3_db = $gain3 - $gain2
+let step4_db = $gain4 - $gain3
+let gates_ok = $gt_ok
+let gm1_ms = $gm1
+print step1_db step2_db step3_db step4_db gates_ok gm1_ms
+.endc
+.end

@@ -1,0 +1,39 @@
+liavga hd3: 2 MHz tone at 0.4 Vppd differential output
+.include fixture.inc
+.param code=0
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+
+* TONE
+* Amplitude from the nominal gain of the code, so the output is 0.4 Vppd; the post
+* script prints the amplitude reached.
+.param amplitude={0.1/pow(10, 0.15*code)}
+Vdd vdd 0 {vdd}
+Vsourcep sp 0 sin({vicm} {amplitude} 2meg)
+Vsourcen sn 0 sin({vicm} {-amplitude} 2meg)
+Vg0 g0 0 {vdd*bit0}
+Vg1 g1 0 {vdd*bit1}
+Vg2 g2 0 {vdd*bit2}
+
+.control
+set numdgt=15
+save outp outn xdut.vctrl xdut.s1 xdut.s2 @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss] @n.xdut.xsources.xm3.nsg13_lv_nmos[vdss] @n.xdut.xsources.xm4.nsg13_lv_nmos[vdss]
+tran 1n 6u 0 1n
+
+* SATURATION MARGINS
+* Vds less Vdsat of the pair and the tails over the last period.
+let margin_pair_p = v(outn) - v(xdut.s1) - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+let margin_pair_n = v(outp) - v(xdut.s2) - @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
+let margin_tail_p = v(xdut.s1) - @n.xdut.xsources.xm3.nsg13_lv_nmos[vdss]
+let margin_tail_n = v(xdut.s2) - @n.xdut.xsources.xm4.nsg13_lv_nmos[vdss]
+meas tran pair_min_p min margin_pair_p from=5.5u to=6u
+meas tran pair_min_n min margin_pair_n from=5.5u to=6u
+meas tran tail_min_p min margin_tail_p from=5.5u to=6u
+meas tran tail_min_n min margin_tail_n from=5.5u to=6u
+let pair_margin_mv = min(pair_min_p, pair_min_n) * 1000
+let tail_margin_mv = min(tail_min_p, tail_min_n) * 1000
+print pair_margin_mv tail_margin_mv
+
+let vout = v(outp) - v(outn)
+wrdata hd3.txt vout xdut.vctrl
+.endc
+.end

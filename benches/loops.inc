@@ -1,0 +1,55 @@
+* liavga with both loops brought out for a loop-gain probe: the nets and wire loads of
+* spice/liavga.spice, with VCMFB split at the trim loads and VCTRL split at the OTA.
+* Each loop bench joins one pair with its probe and the other with a 0 V source.
+Xdecoder g0 g1 g2 enb1 enb2 enb3 enb4 vdd 0 gain_decoder
+Xdrivers enb1 enb2 enb3 enb4 gt0 gt1 gt2 gt3 gt4 vctrl_load 0 gate_drivers
+Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg vdd 0 vga_core
+Xsources outp outn s1 s2 vcmfb_load vbn vbp vdd 0 vga_sources
+Xcmfb vcms vocm vcmfb_drive vbn vdd 0 cmfb_amp
+Xota ta tb vctrl_drive vbn vdd 0 replica_ota
+Xbias iref vbn vbp vcmfb_load ta tb vg vdd 0 bias_mirror
+
+Xwire_outp outp 0 cparasitic c=25f
+Xwire_outn outn 0 cparasitic c=25f
+Xwire_s1 s1 0 cparasitic c=40f
+Xwire_s2 s2 0 cparasitic c=40f
+Xwire_vctrl vctrl_load 0 cparasitic c=20f
+Xwire_gt0 gt0 0 cparasitic c=10f
+Xwire_gt1 gt1 0 cparasitic c=10f
+Xwire_gt2 gt2 0 cparasitic c=15f
+Xwire_gt3 gt3 0 cparasitic c=20f
+Xwire_gt4 gt4 0 cparasitic c=35f
+Xwire_vcms vcms 0 cparasitic c=10f
+Xwire_vcmfb vcmfb_load 0 cparasitic c=15f
+Xwire_ta ta 0 cparasitic c=10f
+Xwire_tb tb 0 cparasitic c=10f
+Xwire_vbn vbn 0 cparasitic c=30f
+Xwire_vbp vbp 0 cparasitic c=20f
+Xwire_vg vg 0 cparasitic c=10f
+
+* BENCH SIDE
+Vdd vdd 0 {vdd}
+Vreference reference 0 {vdd}
+Ireference reference iref {iref}
+Vocm vocm_source 0 {vocm}
+Rocm vocm_source vocm 1k
+Vsourcep sp 0 {vicm}
+Vsourcen sn 0 {vicm}
+Rsourcep sp inp 500 noisy=0
+Rsourcen sn inn 500 noisy=0
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+.param code=0
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+Vg0 g0 0 {vdd*bit0}
+Vg1 g1 0 {vdd*bit1}
+Vg2 g2 0 {vdd*bit2}
+
+* PROBE
+* Middlebrook's double injection: Vprobe in series from the driving side to the load,
+* Iprobe into the load side. Tv = -v(drive)/v(load) with the voltage injected,
+* Ti = i(drive)/i(load) with the current injected, T = (Tv Ti - 1)/(Tv + Ti + 2).
+Vprobe probe_load probe_drive dc 0 ac 1
+Iprobe 0 probe_load dc 0 ac 0
+
+.include ../build/rtl/gain_decoder.spice

@@ -1,0 +1,21 @@
+liavga offset: output offset over gain, inputs at the common mode
+.include fixture.inc
+.param code=4
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+Vdd vdd 0 {vdd}
+Vsourcep sp 0 dc {vicm} ac 0.5
+Vsourcen sn 0 dc {vicm} ac -0.5
+Vg0 g0 0 {vdd*bit0}
+Vg1 g1 0 {vdd*bit1}
+Vg2 g2 0 {vdd*bit2}
+
+.control
+op
+let offset_out = v(outp) - v(outn)
+set offset_out = $&offset_out
+ac lin 1 1e6 1e6
+let gain = real(v(outp) - v(outn))
+let vos_mv = $offset_out / gain * 1000
+print vos_mv gain
+.endc
+.end

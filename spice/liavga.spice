@@ -1,0 +1,31 @@
+* liavga top level: leaf cells from xschem, decoder from yosys, wire loads estimated
+.subckt liavga VDD VSS INP INN OUTP OUTN VOCM IREF G0 G1 G2
+Xdecoder G0 G1 G2 ENB1 ENB2 ENB3 ENB4 VDD VSS gain_decoder
+Xdrivers ENB1 ENB2 ENB3 ENB4 GT0 GT1 GT2 GT3 GT4 VCTRL VSS gate_drivers
+Xcore INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG VDD VSS vga_core
+Xsources OUTP OUTN S1 S2 VCMFB VBN VBP VDD VSS vga_sources
+Xcmfb VCMS VOCM VCMFB VBN VDD VSS cmfb_amp
+Xota TA TB VCTRL VBN VDD VSS replica_ota
+Xbias IREF VBN VBP VCMFB TA TB VG VDD VSS bias_mirror
+
+* WIRE LOADS
+* Estimates for the routing between blocks: outputs and sources run across the array,
+* VCTRL and the group gates reach every unit.
+Xwire_outp OUTP VSS cparasitic c=25f
+Xwire_outn OUTN VSS cparasitic c=25f
+Xwire_s1 S1 VSS cparasitic c=40f
+Xwire_s2 S2 VSS cparasitic c=40f
+Xwire_vctrl VCTRL VSS cparasitic c=20f
+Xwire_gt0 GT0 VSS cparasitic c=10f
+Xwire_gt1 GT1 VSS cparasitic c=10f
+Xwire_gt2 GT2 VSS cparasitic c=15f
+Xwire_gt3 GT3 VSS cparasitic c=20f
+Xwire_gt4 GT4 VSS cparasitic c=35f
+Xwire_vcms VCMS VSS cparasitic c=10f
+Xwire_vcmfb VCMFB VSS cparasitic c=15f
+Xwire_ta TA VSS cparasitic c=10f
+Xwire_tb TB VSS cparasitic c=10f
+Xwire_vbn VBN VSS cparasitic c=30f
+Xwire_vbp VBP VSS cparasitic c=20f
+Xwire_vg VG VSS cparasitic c=10f
+.ends

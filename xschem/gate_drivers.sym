@@ -1,0 +1,48 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -70 80 -70 {}
+L 4 80 -70 80 70 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -70 -80 70 {}
+L 4 -100 -50 -80 -50 {}
+L 4 -100 -30 -80 -30 {}
+L 4 -100 -10 -80 -10 {}
+L 4 -100 10 -80 10 {}
+L 4 80 -50 100 -50 {}
+L 4 80 -30 100 -30 {}
+L 4 80 -10 100 -10 {}
+L 4 80 10 100 10 {}
+L 4 80 30 100 30 {}
+L 4 -100 30 -80 30 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=ENB1 dir=in}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=ENB2 dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=ENB3 dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=ENB4 dir=in}
+B 5 97.5 -52.5 102.5 -47.5 {name=GT0 dir=out}
+B 5 97.5 -32.5 102.5 -27.5 {name=GT1 dir=out}
+B 5 97.5 -12.5 102.5 -7.5 {name=GT2 dir=out}
+B 5 97.5 7.5 102.5 12.5 {name=GT3 dir=out}
+B 5 97.5 27.5 102.5 32.5 {name=GT4 dir=out}
+B 5 -102.5 27.5 -97.5 32.5 {name=VCTRL dir=inout}
+B 5 -102.5 47.5 -97.5 52.5 {name=VSS dir=inout}
+T {ENB1} -75 -56 0 0 0.2 0.2 {}
+T {ENB2} -75 -36 0 0 0.2 0.2 {}
+T {ENB3} -75 -16 0 0 0.2 0.2 {}
+T {ENB4} -75 4 0 0 0.2 0.2 {}
+T {GT0} 75 -56 0 1 0.2 0.2 {}
+T {GT1} 75 -36 0 1 0.2 0.2 {}
+T {GT2} 75 -16 0 1 0.2 0.2 {}
+T {GT3} 75 4 0 1 0.2 0.2 {}
+T {GT4} 75 24 0 1 0.2 0.2 {}
+T {VCTRL} -75 24 0 0 0.2 0.2 {}
+T {VSS} -75 44 0 0 0.2 0.2 {}
+T {@symname} -80 -100 0 0 0.3 0.3 {}
+T {@name} -80 75 0 0 0.2 0.2 {}

@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -40 100 -40 {}
+L 4 80 -20 100 -20 {}
+L 4 80 0 100 0 {}
+L 4 80 20 100 20 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 20 -80 20 {}
+L 4 -100 40 -80 40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=OUTP dir=out}
+B 5 97.5 -22.5 102.5 -17.5 {name=OUTN dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=S1 dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=S2 dir=out}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=VCMFB dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VBN dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VBP dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
+T {OUTP} 75 -46 0 1 0.2 0.2 {}
+T {OUTN} 75 -26 0 1 0.2 0.2 {}
+T {S1} 75 -6 0 1 0.2 0.2 {}
+T {S2} 75 14 0 1 0.2 0.2 {}
+T {VCMFB} -75 -46 0 0 0.2 0.2 {}
+T {VBN} -75 -26 0 0 0.2 0.2 {}
+T {VBP} -75 -6 0 0 0.2 0.2 {}
+T {VDD} -75 14 0 0 0.2 0.2 {}
+T {VSS} -75 34 0 0 0.2 0.2 {}
+T {@symname} -80 -90 0 0 0.3 0.3 {}
+T {@name} -80 65 0 0 0.2 0.2 {}

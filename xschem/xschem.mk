@@ -1,0 +1,25 @@
+# SCHEMATICS
+XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_CELLS := bias_mirror vga_sources cmfb_amp replica_ota gate_drivers vga_core
+XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
+
+.PHONY: schematics sheets
+
+# The committed sheets are the sources that are netlisted; `make sheets` types them out
+# again from the two scripts into build/sheets, and signoff's rebuilt check compares.
+sheets:
+	@mkdir -p build/sheets
+	python3 xschem/make_small_cells.py build/sheets
+	python3 xschem/make_vga_core.py build/sheets
+
+schematics:
+	@test -f $(XSCHEM_RC) || { echo "schematics: $(XSCHEM_RC) not found, set PDK_ROOT" >&2; exit 1; }
+	@mkdir -p build/xschem "$$HOME/.xschem"
+	rm -f $(XSCHEM_NETLISTS)
+	cd xschem && for cell in $(XSCHEM_CELLS); do \
+		xschem --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' -n -s -q -x \
+			-o ../build/xschem $$cell.sch || exit 1; \
+	done
+	@for netlist in $(XSCHEM_NETLISTS); do \
+		test -s $$netlist || { echo "schematics: $$netlist missing" >&2; exit 1; }; \
+	done

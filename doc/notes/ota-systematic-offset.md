@@ -1,0 +1,9 @@
+# Replica OTA systematic offset at slow_cold
+
+At slow_cold VDD is 1.08 V and VCTRL 0.76 V, far from the mirror node of the five-transistor
+OTA. The OTA needs about 11 mV between TA and TB to hold VCTRL there, against 3 mV at tt.
+The startup row only gives a figure when the split is below 5 mV, so startup has no figure
+at slow_cold, and the offset is part of the +0.6 dB gain shift at that corner.
+
+Open: a cascoded or two-stage OTA is needed; there is no headroom for cascodes on the
+diode side at 1.08 V. Listed in signoff/pending.

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the first transistor circuit was then
-checked against each finding. The table keeps the result. "Now" quotes the schematic
+Findings R1 to R12 were raised against the plan before design work began. The table
+sets each of them against the first transistor circuit. "Now" quotes the schematic
 sign-off run ``signoff run signoff/liavga.toml`` at tt, slow_cold and fast_hot unless it
 names another run. Findings N1 to N4 came up while building the first circuit, and S1 and
 S2 from a second reading of the plan.

@@ -1,4 +1,4 @@
-// Gain code to active-low thermometer enables for the four gain stages.
+// Gain code to active-low thermometer enables for gain groups T1 to T4.
 module gain_decoder (
   input  logic G0,  // code LSB
   input  logic G1,

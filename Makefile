@@ -1,13 +1,13 @@
 # liavga: netlists from the sources, tests and sign-off
+.PHONY: all netlists signoff check
+
+all: netlists
+
 include rtl/decoder.mk
 include xschem/xschem.mk
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-
-.PHONY: all netlists signoff check
-
-all: netlists
 
 netlists: sheets schematics decoder
 

@@ -4,18 +4,31 @@ liavga hd3: 2 MHz tone at 0.4 Vppd differential output
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * TONE
-* Amplitude from the nominal gain of the code, so the output is 0.4 Vppd; the post
-* script prints the amplitude reached.
-.param amplitude={0.1/pow(10, 0.15*code)}
+* The amplitude is set from the gain measured at 2 MHz in this run, and the post script
+* prints no figure unless the output reaches 0.4 Vppd within 2 %.
+.param amplitude=0
 Vdd vdd 0 {vdd}
-Vsourcep sp 0 sin({vicm} {amplitude} 2meg)
-Vsourcen sn 0 sin({vicm} {-amplitude} 2meg)
+Vsourcep sp 0 dc {vicm} ac 0.5 sin({vicm} {amplitude} 2meg)
+Vsourcen sn 0 dc {vicm} ac -0.5 sin({vicm} {-amplitude} 2meg)
 Vg0 g0 0 {vdd*bit0}
 Vg1 g1 0 {vdd*bit1}
 Vg2 g2 0 {vdd*bit2}
 
 .control
 set numdgt=15
+
+* GAIN AT THE TONE
+op
+ac lin 1 2meg 2meg
+let gain_2mhz = mag(v(outp) - v(outn))
+let gain_2mhz_db = db(gain_2mhz)
+let drive = 0.1 / gain_2mhz
+let input_mvpp = 4000 * drive
+print gain_2mhz_db input_mvpp
+alterparam amplitude = $&drive
+reset
+
+* TONE
 save outp outn xdut.vctrl xdut.s1 xdut.s2 @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss] @n.xdut.xsources.xm3.nsg13_lv_nmos[vdss] @n.xdut.xsources.xm4.nsg13_lv_nmos[vdss]
 tran 1n 6u 0 1n
 

@@ -11,6 +11,8 @@ COLUMNS = 4
 SAMPLES_PER_PERIOD = 1024
 MIN_POINTS_PER_PERIOD = 20
 MIN_FUNDAMENTAL = 1e-3
+TARGET_PPD = 0.4
+TOLERANCE = 0.02
 
 
 class MeasureError(Exception):
@@ -116,6 +118,14 @@ def measure(t, vout, vctrl, freq, periods, ripple_freq):
     }
 
 
+def check_amplitude(results, target, tolerance):
+    """The harmonics count only at the output amplitude that the row names."""
+    reached = results["vout_ppd"]
+    if abs(reached / target - 1.0) > tolerance:
+        raise MeasureError(
+            f"output {reached:.4g} Vppd is not within {tolerance * 100:g} % of {target:g} Vppd")
+
+
 # MAIN
 
 def main(argv=None):
@@ -125,11 +135,15 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, default=2e6)
     parser.add_argument("--periods", type=int, default=8)
     parser.add_argument("--ripple-freq", type=float, default=None)
+    parser.add_argument("--target-ppd", type=float, default=TARGET_PPD)
+    parser.add_argument("--tolerance", type=float, default=TOLERANCE)
     args = parser.parse_args(argv)
 
     try:
         if args.freq <= 0 or args.periods < 1:
             raise MeasureError("--freq and --periods must be positive")
+        if args.target_ppd <= 0 or args.tolerance <= 0:
+            raise MeasureError("--target-ppd and --tolerance must be positive")
         ripple_freq = 2.0 * args.freq if args.ripple_freq is None else args.ripple_freq
         path = args.path
         if path is None:
@@ -139,6 +153,7 @@ def main(argv=None):
 
         t, vout, vctrl = read_wrdata(path)
         results = measure(t, vout, vctrl, args.freq, args.periods, ripple_freq)
+        check_amplitude(results, args.target_ppd, args.tolerance)
     except MeasureError as error:
         print(f"hd3: {error}", file=sys.stderr)
         return 1

@@ -171,6 +171,37 @@ def test_script_options(tmp_path):
     assert values["vctrl_ripple_mv"] == pytest.approx(2.0, rel=0.02)
 
 
+# OUTPUT AMPLITUDE
+
+@pytest.mark.parametrize("scale", [0.99, 1.01])
+def test_amplitude_inside_tolerance(tmp_path, scale):
+    t = uneven_time()
+    path = write_wrdata(tmp_path / "hd3.txt", t, scale * signal(t, a3=1e-3), ripple(t))
+    result = run(path)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["vout_ppd"] == pytest.approx(0.4 * scale, rel=1e-3)
+
+
+@pytest.mark.parametrize("scale", [0.97, 1.03, 0.865])
+def test_amplitude_outside_tolerance(tmp_path, scale):
+    t = uneven_time()
+    path = write_wrdata(tmp_path / "hd3.txt", t, scale * signal(t, a3=1e-3), ripple(t))
+    assert_fails(run(path), "not within 2 % of 0.4 Vppd")
+
+
+def test_amplitude_other_target(tmp_path):
+    t = uneven_time()
+    path = write_wrdata(tmp_path / "hd3.txt", t, 0.5 * signal(t, a3=1e-3), ripple(t))
+    assert run(path, "--target-ppd", "0.2").returncode == 0
+    assert_fails(run(path), "not within")
+
+
+def test_bad_target(tmp_path):
+    t = uneven_time()
+    path = write_wrdata(tmp_path / "hd3.txt", t, signal(t), ripple(t))
+    assert_fails(run(path, "--target-ppd", "0"), "must be positive")
+
+
 # FAILURES
 
 @pytest.fixture

@@ -5,11 +5,10 @@ XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
 .PHONY: schematics sheets
 
-# The committed sheets are the sources that are netlisted; `make sheets` types them out
-# again from the two scripts into build/sheets, and signoff's rebuilt check compares.
+# The array sheet vga_core is typed out by its script; `make sheets` types it out again into
+# build/sheets, and signoff's rebuilt check holds the committed sheet equal to it.
 sheets:
 	@mkdir -p build/sheets
-	python3 xschem/make_small_cells.py build/sheets
 	python3 xschem/make_vga_core.py build/sheets
 
 schematics:

@@ -25,11 +25,24 @@ let gain_2mhz_db = db(gain_2mhz)
 let drive = 0.1 / gain_2mhz
 let input_mvpp = 4000 * drive
 print gain_2mhz_db input_mvpp
-alterparam amplitude = $&drive
+set drive_ac = $&drive
+alterparam amplitude = $drive_ac
 reset
 
 * TONE
+* A first run corrects the drive for the large-signal gain, which can differ from the AC
+* gain by a few percent at code 0 when cold; the second run is the one measured.
 save outp outn xdut.vctrl xdut.s1 xdut.s2 @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss] @n.xdut.xsources.xm3.nsg13_lv_nmos[vdss] @n.xdut.xsources.xm4.nsg13_lv_nmos[vdss]
+tran 1n 6u 0 1n
+let first = v(outp) - v(outn)
+meas tran first_top max first from=5u to=6u
+meas tran first_bottom min first from=5u to=6u
+let drive = $drive_ac * 0.4 / (first_top - first_bottom)
+let tone_mvpp = 4000 * drive
+print tone_mvpp
+set drive_tran = $&drive
+alterparam amplitude = $drive_tran
+reset
 tran 1n 6u 0 1n
 
 * SATURATION MARGINS

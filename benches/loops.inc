@@ -4,8 +4,10 @@
 Xdecoder g0 g1 g2 enb1 enb2 enb3 enb4 vdd 0 gain_decoder
 Xdrivers enb1 enb2 enb3 enb4 gt0 gt1 gt2 gt3 gt4 vctrl_load 0 gate_drivers
 Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg vdd 0 vga_core
-Xsources outp outn s1 s2 vcmfb_load vbn vbp vdd 0 vga_sources
-Xcmfb vcms vocm vcmfb_drive vbn vdd 0 cmfb_amp
+Xsources outp outn s1 s2 vcmfb_load vbt vg vdd 0 vga_sources
+Xservo vg vbt vbn vbp na q vcx vdd 0 gm_servo
+Xservo_ota q na vcx vbn vdd 0 replica_ota
+Xcmfb vcms vocm vcmfb_drive vbt vg vdd 0 cmfb_amp
 Xota ta tb vctrl_drive vbn vdd 0 replica_ota
 Xbias iref vbn vbp vcmfb_load ta tb vg vdd 0 bias_mirror
 
@@ -25,6 +27,7 @@ Xwire_ta ta 0 cparasitic c=10f
 Xwire_tb tb 0 cparasitic c=10f
 Xwire_vbn vbn 0 cparasitic c=30f
 Xwire_vbp vbp 0 cparasitic c=20f
+Xwire_vbt vbt 0 cparasitic c=30f
 Xwire_vg vg 0 cparasitic c=10f
 
 * BENCH SIDE

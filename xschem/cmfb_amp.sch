@@ -4,11 +4,14 @@ K {}
 V {}
 S {}
 E {}
+T {cascode, 4 fingers of M1 on VG\nholds MT at the tails' Vds} 580 880 0 0 0.25 0.25 {}
 T {PORTS} -420 -80 0 0 0.5 0.5 {}
 T {TAIL} 0 650 0 0 0.5 0.5 {}
 T {INPUT PAIR} 0 250 0 0 0.5 0.5 {}
 T {DIODE LOADS} 0 -150 0 0 0.5 0.5 {}
-T {tail, 4 units, 40 uA} 220 880 0 0 0.25 0.25 {}
+T {tail, 4 tail fingers on VBT
+an eighth of the tail current, so the
+trim share follows the tails} 220 880 0 0 0.25 0.25 {}
 T {input on VCMS, weak inversion
 for CMFB loop gain; inputs at
 0.65 V leave the tail 0.3 V} 40 480 0 0 0.25 0.25 {}
@@ -19,9 +22,9 @@ T {diode on the VOCM side, drain VCMFB
 mirrors 1:3 into the trim loads
 diode node keeps the VCMFB pole
 far above crossover} 400 80 0 0 0.25 0.25 {}
-N 200 800 240 800 {lab=VBN}
+N 200 800 240 800 {lab=VBT}
 N 280 800 340 800 {lab=VSS}
-N 280 740 280 770 {lab=TAIL}
+N 280 740 280 770 {lab=TC}
 N 280 830 280 860 {lab=VSS}
 N 20 400 60 400 {lab=VCMS}
 N 100 400 160 400 {lab=VSS}
@@ -39,12 +42,17 @@ N 380 0 420 0 {lab=VCMFB}
 N 460 0 520 0 {lab=VDD}
 N 460 -60 460 -30 {lab=VDD}
 N 460 30 460 60 {lab=VCMFB}
+N 560 800 600 800 {lab=VG}
+N 640 800 700 800 {lab=VSS}
+N 640 740 640 770 {lab=TAIL}
+N 640 830 640 860 {lab=TC}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=VCMS}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=VOCM}
 C {opin.sym} -300 80 0 1 {name=p3 lab=VCMFB}
-C {ipin.sym} -300 120 0 0 {name=p4 lab=VBN}
-C {iopin.sym} -300 160 0 1 {name=p5 lab=VDD}
-C {iopin.sym} -300 200 0 1 {name=p6 lab=VSS}
+C {ipin.sym} -300 120 0 0 {name=p4 lab=VBT}
+C {ipin.sym} -300 160 0 0 {name=p7 lab=VG}
+C {iopin.sym} -300 200 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -300 240 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MT
 l=1.25u
 w=25.6u
@@ -53,9 +61,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 200 800 0 0 {name=l7 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 200 800 0 0 {name=l7 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 340 800 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 740 0 1 {name=l9 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 280 740 0 1 {name=l9 sig_type=std_logic lab=TC}
 C {lab_pin.sym} 280 860 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=MS
 l=0.5u
@@ -105,3 +113,15 @@ C {lab_pin.sym} 380 0 0 0 {name=l23 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 520 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 -60 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 60 0 1 {name=l26 sig_type=std_logic lab=VCMFB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 800 0 0 {name=MTC
+l=0.5u
+w=30u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 560 800 0 0 {name=l27 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 700 800 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 740 0 1 {name=l29 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 640 860 0 1 {name=l30 sig_type=std_logic lab=TC}

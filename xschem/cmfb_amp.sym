@@ -8,26 +8,29 @@ V {}
 S {}
 E {}
 L 4 -80 -60 80 -60 {}
-L 4 80 -60 80 60 {}
-L 4 -80 60 80 60 {}
-L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 80 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -60 -80 80 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 -20 -80 -20 {}
 L 4 80 -40 100 -40 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
+L 4 -100 60 -80 60 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=VCMS dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=VOCM dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=VCMFB dir=out}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VBN dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
-B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VBT dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=VG dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=VDD dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=VSS dir=inout}
 T {VCMS} -75 -46 0 0 0.2 0.2 {}
 T {VOCM} -75 -26 0 0 0.2 0.2 {}
 T {VCMFB} 75 -46 0 1 0.2 0.2 {}
-T {VBN} -75 -6 0 0 0.2 0.2 {}
-T {VDD} -75 14 0 0 0.2 0.2 {}
-T {VSS} -75 34 0 0 0.2 0.2 {}
+T {VBT} -75 -6 0 0 0.2 0.2 {}
+T {VG} -75 14 0 0 0.2 0.2 {}
+T {VDD} -75 34 0 0 0.2 0.2 {}
+T {VSS} -75 54 0 0 0.2 0.2 {}
 T {@symname} -80 -90 0 0 0.3 0.3 {}
-T {@name} -80 65 0 0 0.2 0.2 {}
+T {@name} -80 85 0 0 0.2 0.2 {}

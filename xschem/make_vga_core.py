@@ -178,10 +178,10 @@ def main():
     sheet.ports(-300, 0, PORTS)
 
     sheet.heading(0, -150, "INPUT PAIR")
-    sheet.standalone(nmos("M1", "OUTN", "GP", "S1", "120u", "0.5u", 20,
-                          note="input pair, 60 um^2 for offset\ngm/Id about 17\n"
-                               "L=0.5u for intrinsic gain"), 1440, 0)
-    sheet.standalone(nmos("M2", "OUTP", "GN", "S2", "120u", "0.5u", 20,
+    sheet.standalone(nmos("M1", "OUTN", "GP", "S1", "240u", "0.5u", 32,
+                          note="input pair, 32 fingers of 7.5u\n"
+                               "gm held by gm_servo"), 1440, 0)
+    sheet.standalone(nmos("M2", "OUTP", "GN", "S2", "240u", "0.5u", 32,
                           note="matched to M1"), 1800, 0)
 
     sheet.heading(0, 1600, "GAIN UNITS")
@@ -239,7 +239,7 @@ def main():
     for index in range(12):
         sheet.standalone(resistor(f"RX{index}", "RS", "X", SEGMENT, note="RX segment"),
                          2300 + PITCH * index, 400)
-    sheet.standalone(nmos("MS", "VG", "VG", "RS", "24u", "0.5u", 4,
+    sheet.standalone(nmos("MS", "VG", "VG", "RS", "45u", "0.5u", 6,
                           note="diode, one fifth of M1\nsets VG so the pair\n"
                                "sources sit at RS"), 100, 400)
     sheet.standalone(capacitor("CP", "INP", "GP", "73u",

@@ -4,35 +4,42 @@ K {}
 V {}
 S {}
 E {}
+T {2 fingers of M1 on VG
+holds MLC at the tails' Vds} 1480 480 0 0 0.25 0.25 {}
+T {diode, 2 load fingers
+each fixed load carries
+13 times its current} 1120 480 0 0 0.25 0.25 {}
+T {load bias, 2 tail fingers
+a sixteenth of the tail current} 760 480 0 0 0.25 0.25 {}
 T {PORTS} -420 -80 0 0 0.5 0.5 {}
 T {TAILS} 0 250 0 0 0.5 0.5 {}
 T {LOADS} 0 -150 0 0 0.5 0.5 {}
-T {tail, 25 units = 250 uA
-200 um^2 for offset
-Vdsat about 0.15 V under V_S = 0.3 V} 40 480 0 0 0.25 0.25 {}
+T {tail, 32 fingers on VBT
+from gm_servo, about 250 uA at tt
+wide for Vdsat at the hot corners} 40 480 0 0 0.25 0.25 {}
 T {matched to M3} 400 480 0 0 0.25 0.25 {}
-T {fixed load, 19 PMOS units
-about 75 % of I_T
-380 um^2 for offset, L=2u for ro} 40 80 0 0 0.25 0.25 {}
+T {fixed load, 26 fingers on VBPT
+about 80 % of the tail current
+L=4u keeps its ro above 20 R_L} 40 80 0 0 0.25 0.25 {}
 T {matched to M5} 400 80 0 0 0.25 0.25 {}
 T {trim load, 6 short units
 CMFB share about 25 %
 short L keeps the VCMFB pole
 far above crossover} 760 80 0 0 0.25 0.25 {}
 T {matched to M5T} 1120 80 0 0 0.25 0.25 {}
-N 20 400 60 400 {lab=VBN}
+N 20 400 60 400 {lab=VBT}
 N 100 400 160 400 {lab=VSS}
 N 100 340 100 370 {lab=S1}
 N 100 430 100 460 {lab=VSS}
-N 380 400 420 400 {lab=VBN}
+N 380 400 420 400 {lab=VBT}
 N 460 400 520 400 {lab=VSS}
 N 460 340 460 370 {lab=S2}
 N 460 430 460 460 {lab=VSS}
-N 20 0 60 0 {lab=VBP}
+N 20 0 60 0 {lab=VBPT}
 N 100 0 160 0 {lab=VDD}
 N 100 -60 100 -30 {lab=VDD}
 N 100 30 100 60 {lab=OUTP}
-N 380 0 420 0 {lab=VBP}
+N 380 0 420 0 {lab=VBPT}
 N 460 0 520 0 {lab=VDD}
 N 460 -60 460 -30 {lab=VDD}
 N 460 30 460 60 {lab=OUTN}
@@ -44,60 +51,72 @@ N 1100 0 1140 0 {lab=VCMFB}
 N 1180 0 1240 0 {lab=VDD}
 N 1180 -60 1180 -30 {lab=VDD}
 N 1180 30 1180 60 {lab=OUTN}
+N 740 400 780 400 {lab=VBT}
+N 820 400 880 400 {lab=VSS}
+N 820 340 820 370 {lab=LS}
+N 820 430 820 460 {lab=VSS}
+N 1100 400 1140 400 {lab=VBPT}
+N 1180 400 1240 400 {lab=VDD}
+N 1180 340 1180 370 {lab=VDD}
+N 1180 430 1180 460 {lab=VBPT}
+N 1460 400 1500 400 {lab=VG}
+N 1540 400 1600 400 {lab=VSS}
+N 1540 340 1540 370 {lab=VBPT}
+N 1540 430 1540 460 {lab=LS}
 C {opin.sym} -300 0 0 1 {name=p1 lab=OUTP}
 C {opin.sym} -300 40 0 1 {name=p2 lab=OUTN}
 C {opin.sym} -300 80 0 1 {name=p3 lab=S1}
 C {opin.sym} -300 120 0 1 {name=p4 lab=S2}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=VCMFB}
-C {ipin.sym} -300 200 0 0 {name=p6 lab=VBN}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=VBP}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=VBT}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=VG}
 C {iopin.sym} -300 280 0 1 {name=p8 lab=VDD}
 C {iopin.sym} -300 320 0 1 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=M3
 l=1.25u
-w=160u
-ng=25
+w=204.8u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 400 0 0 {name=l10 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 20 400 0 0 {name=l10 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 160 400 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 340 0 1 {name=l12 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 100 460 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 400 0 0 {name=M4
 l=1.25u
-w=160u
-ng=25
+w=204.8u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 400 0 0 {name=l14 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 380 400 0 0 {name=l14 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 520 400 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 340 0 1 {name=l16 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 460 460 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=M5
-l=2u
-w=190u
-ng=19
+l=4u
+w=520u
+ng=26
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 0 0 0 {name=l18 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 0 0 0 {name=l18 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 160 0 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 -60 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 60 0 1 {name=l21 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=M6
-l=2u
-w=190u
-ng=19
+l=4u
+w=520u
+ng=26
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 520 0 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 -60 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 60 0 1 {name=l25 sig_type=std_logic lab=OUTN}
@@ -125,3 +144,39 @@ C {lab_pin.sym} 1100 0 0 0 {name=l30 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 1240 0 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -60 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 60 0 1 {name=l33 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MLC
+l=1.25u
+w=12.8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 400 0 0 {name=l34 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 880 400 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 340 0 1 {name=l36 sig_type=std_logic lab=LS}
+C {lab_pin.sym} 820 460 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 400 0 0 {name=MPD
+l=4u
+w=40u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 400 0 0 {name=l38 sig_type=std_logic lab=VBPT}
+C {lab_pin.sym} 1240 400 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 340 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 460 0 1 {name=l41 sig_type=std_logic lab=VBPT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 400 0 0 {name=MLS
+l=0.5u
+w=15u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 400 0 0 {name=l42 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1600 400 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 340 0 1 {name=l44 sig_type=std_logic lab=VBPT}
+C {lab_pin.sym} 1540 460 0 1 {name=l45 sig_type=std_logic lab=LS}

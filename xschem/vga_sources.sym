@@ -25,8 +25,8 @@ B 5 97.5 -22.5 102.5 -17.5 {name=OUTN dir=out}
 B 5 97.5 -2.5 102.5 2.5 {name=S1 dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=S2 dir=out}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=VCMFB dir=in}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=VBN dir=in}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VBP dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VBT dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VG dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
 T {OUTP} 75 -46 0 1 0.2 0.2 {}
@@ -34,8 +34,8 @@ T {OUTN} 75 -26 0 1 0.2 0.2 {}
 T {S1} 75 -6 0 1 0.2 0.2 {}
 T {S2} 75 14 0 1 0.2 0.2 {}
 T {VCMFB} -75 -46 0 0 0.2 0.2 {}
-T {VBN} -75 -26 0 0 0.2 0.2 {}
-T {VBP} -75 -6 0 0 0.2 0.2 {}
+T {VBT} -75 -26 0 0 0.2 0.2 {}
+T {VG} -75 -6 0 0 0.2 0.2 {}
 T {VDD} -75 14 0 0 0.2 0.2 {}
 T {VSS} -75 34 0 0 0.2 0.2 {}
 T {@symname} -80 -90 0 0 0.3 0.3 {}

@@ -37,10 +37,6 @@ foreach code 0 1 2 3 4
     let count = $gt_ok + 1
     set gt_ok = $&count
   end
-  if $code = 4
-    let gm = @n.xdut.xcore.xm1.nsg13_lv_nmos[gm] * 1000
-    set gm1 = $&gm
-  end
 
   ac dec 40 100k 1g
   let gain = db(v(outp) - v(outn))
@@ -59,7 +55,6 @@ let step2_db = $gain2 - $gain1
 let step3_db = $gain3 - $gain2
 let step4_db = $gain4 - $gain3
 let gates_ok = $gt_ok
-let gm1_ms = $gm1
-print step1_db step2_db step3_db step4_db gates_ok gm1_ms
+print step1_db step2_db step3_db step4_db gates_ok
 .endc
 .end

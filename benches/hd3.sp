@@ -32,7 +32,7 @@ reset
 * TONE
 * A first run corrects the drive for the large-signal gain, which can differ from the AC
 * gain by a few percent at code 0 when cold; the second run is the one measured.
-save outp outn xdut.vctrl xdut.s1 xdut.s2 @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss] @n.xdut.xsources.xm3.nsg13_lv_nmos[vdss] @n.xdut.xsources.xm4.nsg13_lv_nmos[vdss]
+save outp outn xdut.vctrl xdut.s1 xdut.s2 @n.xdut.xsources.xm3.nsg13_lv_nmos[vdss] @n.xdut.xsources.xm4.nsg13_lv_nmos[vdss]
 tran 1n 6u 0 1n
 let first = v(outp) - v(outn)
 meas tran first_top max first from=5u to=6u
@@ -45,19 +45,20 @@ alterparam amplitude = $drive_tran
 reset
 tran 1n 6u 0 1n
 
-* SATURATION MARGINS
-* Vds less Vdsat of the pair and the tails over the last period.
-let margin_pair_p = v(outn) - v(xdut.s1) - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
-let margin_pair_n = v(outp) - v(xdut.s2) - @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
+* HEADROOM
+* Smallest Vds of the pair, and Vds less Vdsat of the tails, over the last period. The pair
+* sits in the drawn core, whose devices have no names to probe once it is extracted.
+let vds_pair_p = v(outn) - v(xdut.s1)
+let vds_pair_n = v(outp) - v(xdut.s2)
 let margin_tail_p = v(xdut.s1) - @n.xdut.xsources.xm3.nsg13_lv_nmos[vdss]
 let margin_tail_n = v(xdut.s2) - @n.xdut.xsources.xm4.nsg13_lv_nmos[vdss]
-meas tran pair_min_p min margin_pair_p from=5.5u to=6u
-meas tran pair_min_n min margin_pair_n from=5.5u to=6u
+meas tran pair_min_p min vds_pair_p from=5.5u to=6u
+meas tran pair_min_n min vds_pair_n from=5.5u to=6u
 meas tran tail_min_p min margin_tail_p from=5.5u to=6u
 meas tran tail_min_n min margin_tail_n from=5.5u to=6u
-let pair_margin_mv = min(pair_min_p, pair_min_n) * 1000
+let pair_vds_mv = min(pair_min_p, pair_min_n) * 1000
 let tail_margin_mv = min(tail_min_p, tail_min_n) * 1000
-print pair_margin_mv tail_margin_mv
+print pair_vds_mv tail_margin_mv
 
 let vout = v(outp) - v(outn)
 wrdata hd3.txt vout xdut.vctrl

@@ -6,7 +6,7 @@ Xdrivers enb1 enb2 enb3 enb4 gt0 gt1 gt2 gt3 gt4 vctrl_load 0 gate_drivers
 Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg vdd 0 vga_core
 Xsources outp outn s1 s2 vcmfb_load vbt vg vdd 0 vga_sources
 Xservo vg vbt vbn vbp na q vcx_load vdd 0 gm_servo
-Xservo_ota q na vcx_drive vbn vdd 0 replica_ota
+Xservo_ota q na vcx_drive vbn vdd 0 servo_ota
 Xcmfb vcms vocm vcmfb_drive vbt vg vdd 0 cmfb_amp
 Xota ta tb vctrl_drive vbn vdd 0 replica_ota
 Xbias iref vbn vbp vcmfb_load ta tb vg vdd 0 bias_mirror

@@ -5,7 +5,7 @@ Xdrivers ENB1 ENB2 ENB3 ENB4 GT0 GT1 GT2 GT3 GT4 VCTRL VSS gate_drivers
 Xcore INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG VDD VSS vga_core
 Xsources OUTP OUTN S1 S2 VCMFB VBT VG VDD VSS vga_sources
 Xservo VG VBT VBN VBP NA Q VCX VDD VSS gm_servo
-Xservo_ota Q NA VCX VBN VDD VSS replica_ota
+Xservo_ota Q NA VCX VBN VDD VSS servo_ota
 Xcmfb VCMS VOCM VCMFB VBT VG VDD VSS cmfb_amp
 Xota TA TB VCTRL VBN VDD VSS replica_ota
 Xbias IREF VBN VBP VCMFB TA TB VG VDD VSS bias_mirror

@@ -1,0 +1,123 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PORTS} -420 -80 0 0 0.5 0.5 {}
+T {TAIL} 0 650 0 0 0.5 0.5 {}
+T {INPUT PAIR} 0 250 0 0 0.5 0.5 {}
+T {MIRROR} 0 -150 0 0 0.5 0.5 {}
+T {COMPENSATION} 0 1050 0 0 0.5 0.5 {}
+T {tail, 40 uA: the inputs sit
+0.3 V under VDD, so the tail
+node stays above 0.3 V} 220 880 0 0 0.25 0.25 {}
+T {input on INP, 16 um^2
+about 1 mV offset against
+the 0.3 V comparison drop} 40 480 0 0 0.25 0.25 {}
+T {input on INN, matched to MP} 400 480 0 0 0.25 0.25 {}
+T {diode, long L for OTA gain
+(systematic offset)} 40 80 0 0 0.25 0.25 {}
+T {output, matched to PD} 400 80 0 0 0.25 0.25 {}
+T {about 4 pF, with the 8 pF
+in gm_servo the dominant pole
+of the servo loop} 40 1280 0 0 0.25 0.25 {}
+T {INP is the non-inverting
+input, on the diode side} -420 300 0 0 0.3 0.3 {}
+N 200 800 240 800 {lab=VBN}
+N 280 800 340 800 {lab=VSS}
+N 280 740 280 770 {lab=TAIL}
+N 280 830 280 860 {lab=VSS}
+N 20 400 60 400 {lab=INP}
+N 100 400 160 400 {lab=VSS}
+N 100 340 100 370 {lab=MIR}
+N 100 430 100 460 {lab=TAIL}
+N 380 400 420 400 {lab=INN}
+N 460 400 520 400 {lab=VSS}
+N 460 340 460 370 {lab=OUT}
+N 460 430 460 460 {lab=TAIL}
+N 20 0 60 0 {lab=MIR}
+N 100 0 160 0 {lab=VDD}
+N 100 -60 100 -30 {lab=VDD}
+N 100 30 100 60 {lab=MIR}
+N 380 0 420 0 {lab=MIR}
+N 460 0 520 0 {lab=VDD}
+N 460 -60 460 -30 {lab=VDD}
+N 460 30 460 60 {lab=OUT}
+N 100 1140 100 1170 {lab=OUT}
+N 100 1230 100 1260 {lab=VSS}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=INN}
+C {opin.sym} -300 80 0 1 {name=p3 lab=OUT}
+C {ipin.sym} -300 120 0 0 {name=p4 lab=VBN}
+C {iopin.sym} -300 160 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -300 200 0 1 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MT
+l=1.25u
+w=25.6u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 200 800 0 0 {name=l7 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 340 800 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 740 0 1 {name=l9 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 280 860 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=MP
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 400 0 0 {name=l11 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 160 400 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 340 0 1 {name=l13 sig_type=std_logic lab=MIR}
+C {lab_pin.sym} 100 460 0 1 {name=l14 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 400 0 0 {name=MN
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 400 0 0 {name=l15 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 520 400 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 340 0 1 {name=l17 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 460 460 0 1 {name=l18 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=PD
+l=4u
+w=32u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 0 0 0 {name=l19 sig_type=std_logic lab=MIR}
+C {lab_pin.sym} 160 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 -60 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 60 0 1 {name=l22 sig_type=std_logic lab=MIR}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=PO
+l=4u
+w=32u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 0 0 0 {name=l23 sig_type=std_logic lab=MIR}
+C {lab_pin.sym} 520 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 -60 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 60 0 1 {name=l26 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 100 1200 0 0 {name=C
+model=cap_cmim
+w=51.6u
+l=51.6u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 100 1140 0 1 {name=l27 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 100 1260 0 1 {name=l28 sig_type=std_logic lab=VSS}

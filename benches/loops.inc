@@ -3,11 +3,11 @@
 * Each loop bench joins one pair with its probe and the other with a 0 V source.
 Xdecoder g0 g1 g2 enb1 enb2 enb3 enb4 vdd 0 gain_decoder
 Xdrivers enb1 enb2 enb3 enb4 gt0 gt1 gt2 gt3 gt4 vctrl_load 0 gate_drivers
-Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg vdd 0 vga_core
+Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg vbn vdd 0 vga_core
 Xsources outp outn s1 s2 vcmfb_load vbn vbp vdd 0 vga_sources
 Xcmfb vcms vocm vcmfb_drive vbn vdd 0 cmfb_amp
 Xota ta tb vctrl_drive vbn vdd 0 replica_ota
-Xbias iref vbn vbp vcmfb_load ta tb vg vdd 0 bias_mirror
+Xbias iref vbn vbp vcmfb_load ta tb vg rs vdd 0 bias_mirror
 
 Xwire_outp outp 0 cparasitic c=25f
 Xwire_outn outn 0 cparasitic c=25f

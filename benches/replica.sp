@@ -4,6 +4,7 @@ Vjoin vcmfb_load vcmfb_drive 0
 Rprobe_drive vctrl_drive probe_drive 0.001
 Rprobe_load probe_load vctrl_load 0.001
 .control
+set num_threads=1
 op
 
 * REPLICA CENTRING AND HEADROOM
@@ -13,7 +14,12 @@ let midpoint_mv = ((v(xcore.ra0) + v(xcore.rb0)) / 2 - vs) * 1000
 let rs_mv = (v(rs) - vs) * 1000
 let headroom_v = v(vdd) - v(vctrl_load)
 let ota_offset_mv = (v(ta) - v(tb)) * 1000
-print midpoint_mv rs_mv headroom_v ota_offset_mv
+
+* REPLICA SPLIT
+* The OTA's static error sets R_U, so it is given against the drop across the replica.
+let replica_drop_mv = (v(xcore.topa) - v(xcore.x)) * 1000
+let split_pct = 100 * ota_offset_mv / replica_drop_mv
+print midpoint_mv rs_mv headroom_v ota_offset_mv replica_drop_mv split_pct
 
 ac dec 40 10 10g
 let tv = -v(probe_drive) / v(probe_load)

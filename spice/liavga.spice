@@ -2,11 +2,11 @@
 .subckt liavga VDD VSS INP INN OUTP OUTN VOCM IREF G0 G1 G2
 Xdecoder G0 G1 G2 ENB1 ENB2 ENB3 ENB4 VDD VSS gain_decoder
 Xdrivers ENB1 ENB2 ENB3 ENB4 GT0 GT1 GT2 GT3 GT4 VCTRL VSS gate_drivers
-Xcore INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG VDD VSS vga_core
+Xcore INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG VBN VDD VSS vga_core
 Xsources OUTP OUTN S1 S2 VCMFB VBN VBP VDD VSS vga_sources
 Xcmfb VCMS VOCM VCMFB VBN VDD VSS cmfb_amp
 Xota TA TB VCTRL VBN VDD VSS replica_ota
-Xbias IREF VBN VBP VCMFB TA TB VG VDD VSS bias_mirror
+Xbias IREF VBN VBP VCMFB TA TB VG RS VDD VSS bias_mirror
 
 * WIRE LOADS
 * Estimates for the routing between blocks: outputs and sources run across the array,

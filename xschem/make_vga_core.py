@@ -7,12 +7,13 @@ GROUPS = (4, 3.5, 5.5, 10.5, 21.5)
 SEGMENT = ("0.5u", "28u")
 LOAD_SEGMENT = ("0.5u", "27u")
 TRIODE = ("2u", "1u")
+REPLICA_UNITS = 2
 
 PORTS = (
     ("INP", "ipin"), ("INN", "ipin"), ("OUTP", "opin"), ("OUTN", "opin"), ("VCMS", "opin"),
     ("S1", "iopin"), ("S2", "iopin"), ("GT0", "ipin"), ("GT1", "ipin"), ("GT2", "ipin"),
     ("GT3", "ipin"), ("GT4", "ipin"), ("VCTRL", "ipin"), ("TA", "iopin"), ("TB", "iopin"),
-    ("RS", "iopin"), ("VG", "iopin"), ("VDD", "iopin"), ("VSS", "iopin"),
+    ("RS", "iopin"), ("VG", "iopin"), ("VBT", "ipin"), ("VDD", "iopin"), ("VSS", "iopin"),
 )
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"
@@ -202,9 +203,9 @@ def main():
         y += 800 if count != whole else 500
 
     sheet.heading(800, 1050, "REPLICA AND REFERENCE")
-    sheet.text(800, 1100, "replica: 4 units in parallel, gates on VCTRL\n"
-               "reference: 4 strings of 3 segments, equal to R_U/4", 0.3)
-    for index in range(4):
+    sheet.text(800, 1100, "replica: 2 units in parallel, gates on VCTRL\n"
+               "reference: 2 strings of 3 segments, equal to R_U/2", 0.3)
+    for index in range(REPLICA_UNITS):
         sheet.chain([resistor(f"RRA{index}", "TOPA", f"RA{index}", note="R_U segment"),
                      nmos(f"MR{index}", f"RA{index}", "VCTRL", f"RB{index}", *TRIODE,
                           note="triode, R_U/3"),
@@ -217,11 +218,11 @@ def main():
                     2400 + PITCH * index, 1200)
 
     sheet.heading(0, 1050, "LIFT")
-    sheet.text(0, 1100, "puts TA and TB near 0.65 V\nfor the NMOS OTA inputs", 0.3)
+    sheet.text(0, 1100, "one segment: puts TA and TB near 0.55 V,\n"
+               "low enough for the OTA's mirror node at 1.08 V", 0.3)
     for index, side in enumerate("AB"):
-        sheet.chain([resistor(f"L{side}0", f"T{side}", f"L{side}", note="lift segment"),
-                     resistor(f"L{side}1", f"L{side}", f"TOP{side}", note="lift segment")],
-                    100 + PITCH * index, 1200)
+        sheet.standalone(resistor(f"L{side}0", f"T{side}", f"TOP{side}", note="lift segment"),
+                         100 + PITCH * index, 1260)
 
     sheet.heading(0, 650, "LOAD AND COMMON-MODE SENSE")
     sheet.text(0, 700, "3 segments in parallel per side (about 4.7k): set the gain with R_U "
@@ -234,14 +235,16 @@ def main():
                                   note="load segment"), 1180 + PITCH * index, 850)
 
     sheet.heading(0, 250, "SOURCE BIAS")
-    sheet.text(2300, 300, "RX: 12 segments in parallel (about 1.2k). The I_MS drop of dV/2\n"
-               "centres the replica unit on RS; unit segments keep the ratio to RREF.", 0.3)
-    for index in range(12):
+    sheet.text(2300, 300, "RX: 4 segments in parallel carry the fixed 30 uA from ITX into RS,\n"
+               "so RS - X is half the replica drop and follows the unit.", 0.3)
+    for index in range(4):
         sheet.standalone(resistor(f"RX{index}", "RS", "X", SEGMENT, note="RX segment"),
                          2300 + PITCH * index, 400)
     sheet.standalone(nmos("MS", "VG", "VG", "RS", "24u", "0.5u", 4,
                           note="diode, one fifth of M1\nsets VG so the pair\n"
                                "sources sit at RS"), 100, 400)
+    sheet.standalone(nmos("MSN", "RS", "VBT", "VSS", "32u", "1.25u", 5,
+                          note="sink, one fifth of M3:\nMS at the pair's density"), 460, 400)
     sheet.standalone(capacitor("CP", "INP", "GP", "73u",
                                note="AC coupling, about 8 pF\nhigh-pass about 40 kHz"), 100, 0)
     sheet.standalone(capacitor("CN", "INN", "GN", "73u", note="matched to CP"), 460, 0)

@@ -13,6 +13,7 @@ Vg1 g1 0 pwl(0 0 1u 0 3u {vdd*bit1})
 Vg2 g2 0 pwl(0 0 1u 0 3u {vdd*bit2})
 
 .control
+set num_threads=1
 tran 20n 200u 0 50n
 let vcm = (v(outp) + v(outn)) / 2
 let vctrl = v(xdut.vctrl)

@@ -218,11 +218,12 @@ def main():
                     2400 + PITCH * index, 1200)
 
     sheet.heading(0, 1050, "LIFT")
-    sheet.text(0, 1100, "one segment: puts TA and TB near 0.55 V,\n"
-               "low enough for the OTA's mirror node at 1.08 V", 0.3)
+    sheet.text(0, 1100, "two segments in parallel: TA and TB near 0.5 V leave\n"
+               "Vds for the OTA inputs under the mirror node at 1.08 V", 0.3)
     for index, side in enumerate("AB"):
-        sheet.standalone(resistor(f"L{side}0", f"T{side}", f"TOP{side}", note="lift segment"),
-                         100 + PITCH * index, 1260)
+        for part in range(2):
+            sheet.standalone(resistor(f"L{side}{part}", f"T{side}", f"TOP{side}",
+                                      note="lift segment"), 100 + PITCH * (2 * index + part), 1260)
 
     sheet.heading(0, 650, "LOAD AND COMMON-MODE SENSE")
     sheet.text(0, 700, "3 segments in parallel per side (about 4.7k): set the gain with R_U "

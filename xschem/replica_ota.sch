@@ -9,11 +9,11 @@ T {TAIL} 0 650 0 0 0.5 0.5 {}
 T {INPUT PAIR} 0 250 0 0 0.5 0.5 {}
 T {MIRROR} 0 -150 0 0 0.5 0.5 {}
 T {COMPENSATION} 0 1050 0 0 0.5 0.5 {}
-T {tail, one unit (10 uA): weak
-inversion for gain, and a lower
-gm keeps the crossover below
-the pole at TA} 220 880 0 0 0.25 0.25 {}
-T {input on INP, 64 um^2: long L
+T {tail, half a unit (about 5 uA):
+weak inversion for gain, and a
+low gm keeps the crossover
+below the pole at TA} 220 880 0 0 0.25 0.25 {}
+T {input on INP, 96 um^2: long L
 for gain, small enough to keep
 the pole at TA above crossover} 40 480 0 0 0.25 0.25 {}
 T {input on INN, matched to MP} 400 480 0 0 0.25 0.25 {}
@@ -56,7 +56,7 @@ C {iopin.sym} -300 160 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -300 200 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MT
 l=1.25u
-w=6.4u
+w=3.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -67,7 +67,7 @@ C {lab_pin.sym} 340 800 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 740 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 280 860 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=MP
-l=8u
+l=12u
 w=8u
 ng=1
 m=1
@@ -79,7 +79,7 @@ C {lab_pin.sym} 160 400 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 340 0 1 {name=l13 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 100 460 0 1 {name=l14 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 400 0 0 {name=MN
-l=8u
+l=12u
 w=8u
 ng=1
 m=1
@@ -92,8 +92,8 @@ C {lab_pin.sym} 460 340 0 1 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 460 460 0 1 {name=l18 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=PD
 l=4u
-w=12u
-ng=2
+w=5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -104,8 +104,8 @@ C {lab_pin.sym} 100 -60 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 60 0 1 {name=l22 sig_type=std_logic lab=MIR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=PO
 l=4u
-w=12u
-ng=2
+w=5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -7,3 +7,7 @@ at slow_cold, and the offset is part of the +0.6 dB gain shift at that corner.
 
 Open: a cascoded or two-stage OTA is needed; there is no headroom for cascodes on the
 diode side at 1.08 V. Listed in signoff/pending.
+
+Later: with two replica units (drop about 0.22 V) and a 5 uA OTA with long inputs, the split
+is 4.6 mV at slow_cold and startup gives 28 us there. The split over the drop is still near
+2 % (note "Replica split near 2 % of the drop").

@@ -7,6 +7,6 @@ slow_cold and 9.4 mV below at fast_hot (replica bench).
 Fix: the MS bias has a fixed part on VBP and a trim part on VCMFB, each one fifth of the
 load parts, so MS follows the loads and through the CMFB the tails.
 
-Later: MS's current now goes to MSN, one fifth of a tail, and the density is within about 1 % of
-M1's at every corner. The remaining offset of RS is from MS's drain voltage (note "RS off
-V_S from the drain voltage of MS").
+Later: MS's current now goes to MSN, one fifth of a tail, and the density is within about 1
+% of M1's at every corner. The remaining offset of RS is from MS's drain voltage (note "RS
+off V_S from the drain voltage of MS").

@@ -15,15 +15,16 @@ T {PORTS} -420 -80 0 0 0.5 0.5 {}
 T {TAILS} 0 250 0 0 0.5 0.5 {}
 T {LOADS} 0 -150 0 0 0.5 0.5 {}
 T {tail, 32 fingers on VBT
-from gm_servo, about 250 uA at tt
+from gm_servo, about 180 uA at tt
 wide for Vdsat at the hot corners} 40 480 0 0 0.25 0.25 {}
 T {matched to M3} 400 480 0 0 0.25 0.25 {}
 T {fixed load, 26 fingers on VBPT
 about 80 % of the tail current
+splits into 4 for MPF
 L=4u keeps its ro above 20 R_L} 40 80 0 0 0.25 0.25 {}
 T {matched to M5} 400 80 0 0 0.25 0.25 {}
-T {trim load, 6 short units
-CMFB share about 25 %
+T {trim load, 8 short units
+CMFB share about 20 %
 short L keeps the VCMFB pole
 far above crossover} 760 80 0 0 0.25 0.25 {}
 T {matched to M5T} 1120 80 0 0 0.25 0.25 {}
@@ -121,9 +122,9 @@ C {lab_pin.sym} 520 0 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 -60 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 60 0 1 {name=l25 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M5T
-l=0.5u
-w=15u
-ng=6
+l=0.75u
+w=24u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -133,9 +134,9 @@ C {lab_pin.sym} 880 0 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -60 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 60 0 1 {name=l29 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 0 0 0 {name=M6T
-l=0.5u
-w=15u
-ng=6
+l=0.75u
+w=24u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -180,3 +181,37 @@ C {lab_pin.sym} 1460 400 0 0 {name=l42 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1600 400 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 340 0 1 {name=l44 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 1540 460 0 1 {name=l45 sig_type=std_logic lab=LS}
+T {MS feed, an eighth of M5:\nwith MPFT it carries an eighth\nof a tail, which MSN sinks,\nso RX carries ITX alone} 1480 80 0 0 0.25 0.25 {}
+N 1460 0 1500 0 {lab=VBPT}
+N 1540 0 1600 0 {lab=VDD}
+N 1540 -60 1540 -30 {lab=VDD}
+N 1540 30 1540 60 {lab=VG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 0 0 0 {name=MPF
+l=4u
+w=61u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 0 0 0 {name=l46 sig_type=std_logic lab=VBPT}
+C {lab_pin.sym} 1600 0 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 -60 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 60 0 1 {name=l49 sig_type=std_logic lab=VG}
+T {MS feed, trim part:\none of the 8 units of M5T} 1840 80 0 0 0.25 0.25 {}
+N 1820 0 1860 0 {lab=VCMFB}
+N 1900 0 1960 0 {lab=VDD}
+N 1900 -60 1900 -30 {lab=VDD}
+N 1900 30 1900 60 {lab=VG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MPFT
+l=0.75u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 0 0 0 {name=l50 sig_type=std_logic lab=VCMFB}
+C {lab_pin.sym} 1960 0 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1900 -60 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1900 60 0 1 {name=l53 sig_type=std_logic lab=VG}

@@ -23,12 +23,13 @@ of MB0 and the tails, so VBP
 does not follow the supply} 1840 480 0 0 0.25 0.25 {}
 T {PMOS diode, unit of 10 uA
 same finger as the fixed loads} 40 80 0 0 0.25 0.25 {}
-T {replica branch current
+T {replica branch current, 15 uA
+for a 0.3 V replica drop,
 matched to MPB: the lift
 multiplies their mismatch} 400 80 0 0 0.25 0.25 {}
 T {reference branch current
 matched to MPA} 760 80 0 0 0.25 0.25 {}
-T {RX feed, 3 units: fixed,
+T {RX feed, 4.5 units: fixed,
 so RS - X follows the
 replica current} 1840 80 0 0 0.25 0.25 {}
 N 20 400 60 400 {lab=BASE}
@@ -157,7 +158,7 @@ C {lab_pin.sym} 100 -60 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 60 0 1 {name=l33 sig_type=std_logic lab=VBP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=MPA
 l=2u
-w=10u
+w=15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -169,7 +170,7 @@ C {lab_pin.sym} 460 -60 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 60 0 1 {name=l37 sig_type=std_logic lab=ITA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPB
 l=2u
-w=10u
+w=15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -181,7 +182,7 @@ C {lab_pin.sym} 820 -60 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 60 0 1 {name=l41 sig_type=std_logic lab=ITB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MPX
 l=2u
-w=30u
+w=45u
 ng=3
 m=1
 model=sg13_lv_pmos

@@ -236,11 +236,11 @@ def main():
                                   note="load segment"), 1180 + PITCH * index, 850)
 
     sheet.heading(0, 250, "SOURCE BIAS")
-    sheet.text(2300, 300, "RX: 4 segments in parallel carry the fixed 30 uA from ITX into RS,\n"
+    sheet.text(3500, 300, "RX: 4 segments in parallel carry the fixed 45 uA from ITX into RS,\n"
                "so RS - X is half the replica drop and follows the unit.", 0.3)
     for index in range(4):
         sheet.standalone(resistor(f"RX{index}", "RS", "X", SEGMENT, note="RX segment"),
-                         2300 + PITCH * index, 400)
+                         3500 + PITCH * index, 400)
     sheet.standalone(nmos("MS", "VG", "VG", "RS", "30u", "0.5u", 4,
                           note="diode, 4 of the 32 fingers of M1\nsets VG so the pair\n"
                                "sources sit at RS"), 100, 400)
@@ -254,8 +254,8 @@ def main():
                                    "noise divided down by CP"), 820, 0)
     sheet.standalone(resistor("RBN", "GN", "VG", ("0.5u", "170u"), "rhigh",
                               note="matched to RBP"), 1180, 0)
-    notes = ["unit segment\n4 in parallel set X,\nhence RS = V_S about 0.3 V"]
-    notes += ["unit segment"] * 3
+    notes = ["unit segment\n7 in parallel carry the\n75 uA of the replica branches,\nso RS = V_S about 0.3 V"]
+    notes += ["unit segment"] * 6
     for index, note in enumerate(notes):
         sheet.standalone(resistor(f"RG{index}", "X", "VSS", note=note), 820 + PITCH * index, 400)
 

@@ -9,7 +9,7 @@ T {TAIL} 0 650 0 0 0.5 0.5 {}
 T {INPUT PAIR} 0 250 0 0 0.5 0.5 {}
 T {MIRROR} 0 -150 0 0 0.5 0.5 {}
 T {COMPENSATION} 0 1050 0 0 0.5 0.5 {}
-T {tail, half a unit (about 5 uA):
+T {tail, a quarter unit (about 2.5 uA):
 weak inversion for gain, and a
 low gm keeps the crossover
 below the pole at TA} 220 880 0 0 0.25 0.25 {}
@@ -18,12 +18,13 @@ gain (NMOS gm/gds 60 to 80 here),
 small enough to keep the pole
 at TA above crossover} 40 480 0 0 0.25 0.25 {}
 T {input on INN, matched to MP} 400 480 0 0 0.25 0.25 {}
-T {diode, L=10u so the NMOS
-inputs set the OTA gain;
-W/L sets MIR mid-way in the
+T {diode, 80 um^2 for matching,
+short enough to keep the mirror
+pole above the crossover;
+W sets MIR mid-way in the
 VCTRL range (systematic offset)} 40 80 0 0 0.25 0.25 {}
 T {output, matched to PD} 400 80 0 0 0.25 0.25 {}
-T {about 10 pF, dominant pole of
+T {about 14 pF, dominant pole of
 the replica loop, holds VCTRL
 through code steps} 40 1280 0 0 0.25 0.25 {}
 T {INP is the non-inverting
@@ -58,7 +59,7 @@ C {iopin.sym} -300 160 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -300 200 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MT
 l=1.25u
-w=3.2u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -93,8 +94,8 @@ C {lab_pin.sym} 520 400 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 340 0 1 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 460 460 0 1 {name=l18 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=PD
-l=10u
-w=12.5u
+l=8u
+w=10u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -105,8 +106,8 @@ C {lab_pin.sym} 160 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 -60 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 60 0 1 {name=l22 sig_type=std_logic lab=MIR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=PO
-l=10u
-w=12.5u
+l=8u
+w=10u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -118,8 +119,8 @@ C {lab_pin.sym} 460 -60 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 60 0 1 {name=l26 sig_type=std_logic lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 100 1200 0 0 {name=C
 model=cap_cmim
-w=82u
-l=82u
+w=97u
+l=97u
 m=1
 spiceprefix=X
 }

@@ -19,7 +19,8 @@ T {input on VOCM, matched to MS} 400 480 0 0 0.25 0.25 {}
 T {diode on the VCMS side
 keeps the pair balanced} 40 80 0 0 0.25 0.25 {}
 T {diode on the VOCM side, drain VCMFB
-mirrors 1:3 into the trim loads
+mirrors 1:3 into the trim loads,
+at their L so the ratio holds
 diode node keeps the VCMFB pole
 far above crossover} 400 80 0 0 0.25 0.25 {}
 N 200 800 240 800 {lab=VBT}
@@ -90,8 +91,8 @@ C {lab_pin.sym} 520 400 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 340 0 1 {name=l17 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 460 460 0 1 {name=l18 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=PS
-l=0.5u
-w=5u
+l=0.75u
+w=8u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -102,8 +103,8 @@ C {lab_pin.sym} 160 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 -60 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 60 0 1 {name=l22 sig_type=std_logic lab=SIDE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=PR
-l=0.5u
-w=5u
+l=0.75u
+w=8u
 ng=2
 m=1
 model=sg13_lv_pmos

@@ -247,13 +247,18 @@ def main():
     sheet.standalone(nmos("MSN", "RS", "VBT", "VSS", "25.6u", "1.25u", 4,
                           note="sink, 4 of the 32 fingers of M3:\nMS at the pair's density"), 460, 400)
     sheet.standalone(capacitor("CP", "INP", "GP", "73u",
-                               note="AC coupling, about 8 pF\nhigh-pass about 40 kHz"), 100, 0)
+                               note="AC coupling, about 8 pF\nhigh-pass about 20 kHz"), 100, 0)
     sheet.standalone(capacitor("CN", "INN", "GN", "73u", note="matched to CP"), 460, 0)
-    sheet.standalone(resistor("RBP", "GP", "VG", ("0.5u", "170u"), "rhigh",
-                              note="gate bias from VG, about 500k\n"
-                                   "noise divided down by CP"), 820, 0)
-    sheet.standalone(resistor("RBN", "GN", "VG", ("0.5u", "170u"), "rhigh",
-                              note="matched to RBP"), 1180, 0)
+    sheet.standalone(resistor("RBP0", "GP", "BP", ("0.5u", "170u"), "rhigh",
+                              note="gate bias from VG, two in series\n"
+                                   "for about 1M: its noise current\n"
+                                   "was a tenth of the input noise"), 820, 0)
+    sheet.standalone(resistor("RBP1", "BP", "VG", ("0.5u", "170u"), "rhigh",
+                              note="second half of RBP"), 1180, 0)
+    sheet.standalone(resistor("RBN0", "GN", "BN", ("0.5u", "170u"), "rhigh",
+                              note="matched to RBP0"), 1540, 0)
+    sheet.standalone(resistor("RBN1", "BN", "VG", ("0.5u", "170u"), "rhigh",
+                              note="matched to RBP1"), 1900, 0)
     notes = ["unit segment\n7 in parallel carry the\n75 uA of the replica branches,\nso RS = V_S about 0.3 V"]
     notes += ["unit segment"] * 6
     for index, note in enumerate(notes):

@@ -16,3 +16,10 @@ Fix, partial: 8u/12u inputs at about 5 uA, a 5u/4u mirror that puts the mirror n
 the VCTRL range, and the lift halved so the inputs keep their Vds at 1.08 V. The drop cannot
 grow further, because the replica triode is already close to pinch-off at its drain at
 slow_cold (Vds 83 mV, Vgs - Vt 117 mV at its source). Reaching 1.5 % needs an OTA gain near 100.
+
+Second fix: the drop was raised again to about 0.35 V by running the replica branches at 15 uA,
+with ITX at 45 uA and seven RG segments to keep V_S, after the replica triode was checked to
+stay out of saturation at slow_cold (the gain of code 4 there moved by -0.07 dB). The OTA has
+8u/24u inputs and a 10u/8u mirror. The split now reads +1.06 % at slow_cold and -1.53 % at
+fast_hot, and over 30 mismatch samples +0.80..+1.48 % and -1.84..-1.05 % (replica bench,
+schematic). 1.5 % is met at every corner but fast_hot.

@@ -28,7 +28,7 @@ XNCC Q VG QC VSS sg13_lv_nmos w=12.8u l=0.5u ng=2 m=1  ; cascode, holds the sink
 XNC QC VBN VSS VSS sg13_lv_nmos w=12.8u l=1.25u ng=2 m=1 ; I_c, two reference units
 
 * TAIL BIAS
-XMX VBT VCX VDD VDD sg13_lv_pmos w=96u l=4u ng=8 m=1    ; density of the OTA mirror diode, for a small systematic offset
+XMX VBT VCX VDD VDD sg13_lv_pmos w=192u l=4u ng=16 m=1  ; wide, so VCX stays above the OTA's floor at ss, 125 C and 1.08 V
 XMD VBT VBT VSS VSS sg13_lv_nmos w=51.2u l=1.25u ng=8 m=1 ; 8 tail fingers, keeps the VBT pole above the crossover
 XCX VDD VCX cap_cmim w=73u l=73u m=1                    ; about 8 pF, sets the crossover; to VDD, as MX's source
 .ends

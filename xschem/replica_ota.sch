@@ -24,7 +24,7 @@ pole above the crossover;
 W sets MIR mid-way in the
 VCTRL range (systematic offset)} 40 80 0 0 0.25 0.25 {}
 T {output, matched to PD} 400 80 0 0 0.25 0.25 {}
-T {about 14 pF, dominant pole of
+T {about 20 pF, dominant pole of
 the replica loop, holds VCTRL
 through code steps} 40 1280 0 0 0.25 0.25 {}
 T {INP is the non-inverting
@@ -119,8 +119,8 @@ C {lab_pin.sym} 460 -60 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 60 0 1 {name=l26 sig_type=std_logic lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 100 1200 0 0 {name=C
 model=cap_cmim
-w=97u
-l=97u
+w=115u
+l=115u
 m=1
 spiceprefix=X
 }

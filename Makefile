@@ -1,13 +1,14 @@
-# liavga: netlists from the sources, tests and sign-off
+# liavga: netlists and layout from the sources, tests and sign-off
 include rtl/decoder.mk
 include xschem/xschem.mk
+include layout/layout.mk
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists signoff check
 
-all: netlists
+all: netlists layout
 
 netlists: sheets schematics decoder
 
@@ -15,7 +16,7 @@ signoff: netlists
 	signoff run signoff/liavga.toml
 
 # Every configuration is run even when one fails, so the pending list is printed in full.
-check: netlists
+check: netlists layout
 	python3 -m pytest -q tests
 	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status

@@ -1,14 +1,14 @@
 # liavga: netlists and layout from the sources, tests and sign-off
+.PHONY: all netlists signoff check
+
+all: netlists layout
+
 include rtl/decoder.mk
 include xschem/xschem.mk
 include layout/layout.mk
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-
-.PHONY: all netlists signoff check
-
-all: netlists layout
 
 netlists: sheets schematics decoder
 

@@ -5,14 +5,15 @@ from pathlib import Path
 
 GROUPS = (4, 3.5, 5.5, 10.5, 21.5)
 SEGMENT = ("0.5u", "28u")
-LOAD_SEGMENT = ("0.5u", "27u")
+LOAD_SEGMENT = ("0.5u", "27.5u")
 TRIODE = ("2u", "1u")
+REPLICA_UNITS = 2
 
 PORTS = (
     ("INP", "ipin"), ("INN", "ipin"), ("OUTP", "opin"), ("OUTN", "opin"), ("VCMS", "opin"),
     ("S1", "iopin"), ("S2", "iopin"), ("GT0", "ipin"), ("GT1", "ipin"), ("GT2", "ipin"),
     ("GT3", "ipin"), ("GT4", "ipin"), ("VCTRL", "ipin"), ("TA", "iopin"), ("TB", "iopin"),
-    ("RS", "iopin"), ("VG", "iopin"), ("VDD", "iopin"), ("VSS", "iopin"),
+    ("RS", "iopin"), ("VG", "iopin"), ("VBT", "ipin"), ("VDD", "iopin"), ("VSS", "iopin"),
 )
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"
@@ -178,10 +179,10 @@ def main():
     sheet.ports(-300, 0, PORTS)
 
     sheet.heading(0, -150, "INPUT PAIR")
-    sheet.standalone(nmos("M1", "OUTN", "GP", "S1", "120u", "0.5u", 20,
-                          note="input pair, 60 um^2 for offset\ngm/Id about 17\n"
-                               "L=0.5u for intrinsic gain"), 1440, 0)
-    sheet.standalone(nmos("M2", "OUTP", "GN", "S2", "120u", "0.5u", 20,
+    sheet.standalone(nmos("M1", "OUTN", "GP", "S1", "240u", "0.5u", 32,
+                          note="input pair, 32 fingers of 7.5u\n"
+                               "gm held by gm_servo"), 1440, 0)
+    sheet.standalone(nmos("M2", "OUTP", "GN", "S2", "240u", "0.5u", 32,
                           note="matched to M1"), 1800, 0)
 
     sheet.heading(0, 1600, "GAIN UNITS")
@@ -202,9 +203,9 @@ def main():
         y += 800 if count != whole else 500
 
     sheet.heading(800, 1050, "REPLICA AND REFERENCE")
-    sheet.text(800, 1100, "replica: 4 units in parallel, gates on VCTRL\n"
-               "reference: 4 strings of 3 segments, equal to R_U/4", 0.3)
-    for index in range(4):
+    sheet.text(800, 1100, "replica: 2 units in parallel, gates on VCTRL\n"
+               "reference: 2 strings of 3 segments, equal to R_U/2", 0.3)
+    for index in range(REPLICA_UNITS):
         sheet.chain([resistor(f"RRA{index}", "TOPA", f"RA{index}", note="R_U segment"),
                      nmos(f"MR{index}", f"RA{index}", "VCTRL", f"RB{index}", *TRIODE,
                           note="triode, R_U/3"),
@@ -217,11 +218,12 @@ def main():
                     2400 + PITCH * index, 1200)
 
     sheet.heading(0, 1050, "LIFT")
-    sheet.text(0, 1100, "puts TA and TB near 0.65 V\nfor the NMOS OTA inputs", 0.3)
+    sheet.text(0, 1100, "two segments in parallel: TA and TB near 0.5 V leave\n"
+               "Vds for the OTA inputs under the mirror node at 1.08 V", 0.3)
     for index, side in enumerate("AB"):
-        sheet.chain([resistor(f"L{side}0", f"T{side}", f"L{side}", note="lift segment"),
-                     resistor(f"L{side}1", f"L{side}", f"TOP{side}", note="lift segment")],
-                    100 + PITCH * index, 1200)
+        for part in range(2):
+            sheet.standalone(resistor(f"L{side}{part}", f"T{side}", f"TOP{side}",
+                                      note="lift segment"), 100 + PITCH * (2 * index + part), 1260)
 
     sheet.heading(0, 650, "LOAD AND COMMON-MODE SENSE")
     sheet.text(0, 700, "3 segments in parallel per side (about 4.7k): set the gain with R_U "
@@ -234,14 +236,16 @@ def main():
                                   note="load segment"), 1180 + PITCH * index, 850)
 
     sheet.heading(0, 250, "SOURCE BIAS")
-    sheet.text(2300, 300, "RX: 12 segments in parallel (about 1.2k). The I_MS drop of dV/2\n"
-               "centres the replica unit on RS; unit segments keep the ratio to RREF.", 0.3)
-    for index in range(12):
+    sheet.text(2300, 300, "RX: 4 segments in parallel carry the fixed 30 uA from ITX into RS,\n"
+               "so RS - X is half the replica drop and follows the unit.", 0.3)
+    for index in range(4):
         sheet.standalone(resistor(f"RX{index}", "RS", "X", SEGMENT, note="RX segment"),
                          2300 + PITCH * index, 400)
-    sheet.standalone(nmos("MS", "VG", "VG", "RS", "24u", "0.5u", 4,
-                          note="diode, one fifth of M1\nsets VG so the pair\n"
+    sheet.standalone(nmos("MS", "VG", "VG", "RS", "30u", "0.5u", 4,
+                          note="diode, 4 of the 32 fingers of M1\nsets VG so the pair\n"
                                "sources sit at RS"), 100, 400)
+    sheet.standalone(nmos("MSN", "RS", "VBT", "VSS", "25.6u", "1.25u", 4,
+                          note="sink, 4 of the 32 fingers of M3:\nMS at the pair's density"), 460, 400)
     sheet.standalone(capacitor("CP", "INP", "GP", "73u",
                                note="AC coupling, about 8 pF\nhigh-pass about 40 kHz"), 100, 0)
     sheet.standalone(capacitor("CN", "INN", "GN", "73u", note="matched to CP"), 460, 0)

@@ -1,19 +1,20 @@
 # COUNTS AND SIZES
 # Every count and size that the schematic (xschem/make_vga_core.py) sets is here.
 set groups          {4 3.5 5.5 10.5 21.5}  ;# units on GT0..GT4, a half unit is two in series
-set replica_units   4
-set ref_strings     4
+set replica_units   2
+set ref_strings     2
 set ref_segments    3                       ;# per reference string
-set lift_segments   2                       ;# per side, TA-TOPA and TB-TOPB
-set load_segments   3                       ;# per side
-set rx_segments     12
-set rg_segments     4
+set lift_segments   2                       ;# in parallel per side, TA-TOPA and TB-TOPB
+set load_segments   3                       ;# in parallel per side
+set rx_segments     4                       ;# in parallel, RS-X
+set rg_segments     4                       ;# in parallel, X-VSS
 set dummy_units     2                       ;# at each end of the array
 set segment         {w 0.5 l 28}
-set load_segment    {w 0.5 l 27}
+set load_segment    {w 0.5 l 27.5}
 set triode          {w 2 l 1}
-set pair_block      {w 6 l 0.5 nf 10}       ;# M1 and M2 are two blocks each, drawn ABBA
-set diode_block     {w 6 l 0.5 nf 4}        ;# MS
+set pair_block      {w 7.5 l 0.5 nf 16}     ;# M1 and M2 are two blocks each, drawn ABBA
+set diode_block     {w 7.5 l 0.5 nf 4}      ;# MS
+set sink_block      {w 6.4 l 1.25 nf 4}     ;# MSN
 set coupling        73                      ;# CP and CN, square
 set bias_resistor   {w 0.5 l 170}           ;# RBP and RBN
 
@@ -23,11 +24,17 @@ set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"
 # GRID
 set pitch 2.0                               ;# resistor columns
 set track 1.0                               ;# routing tracks
-set channels {
-    bottom {VSS GT0 GT1 GT2 GT3 GT4 VCTRL X VCMS TOPA TOPB}
-    top    {S1 S2 OUTP OUTN VCMS RS VG TOPA TOPB X TA TB VSS}
-    gate   {GP GN VG}
+# A half unit is split into two units in mirrored places, joined on its own top track H<group>.
+set halves {}
+set group 0
+foreach count $groups {
+    if {$count != int($count)} {lappend halves H$group}
+    incr group
 }
+set channels [dict create \
+    bottom {VSS GT0 GT1 GT2 GT3 GT4 VCTRL X VCMS TOPA TOPB} \
+    top    [concat {S1 S2} $halves {OUTP OUTN RS VG TOPA TOPB X TA TB VSS}] \
+    gate   {GP GN VG VBT}]
 set y_mos 0.0                               ;# lower edge of the triode row
 set y_tie 3.5                               ;# substrate tie under the resistors
 set y_res 5.0                               ;# lower end of every resistor column
@@ -188,38 +195,51 @@ proc unit {name x gate top_left top_right} {
     return $y_high
 }
 
-proc half_unit {name x gate} {
-    global pitch
-    set y_high [unit ${name}p $x $gate S1 ""]
-    unit ${name}q [expr {$x + 2 * $pitch}] $gate "" S2
-    join [expr {$x + $pitch}] [expr {$x + 2 * $pitch}] $y_high
-}
-
-# ARRAY ORDER
-# Every kind of item is split into mirrored pairs; one item of an odd count goes to the
-# centre, the smallest kinds nearest to it.
-proc array_order {} {
-    global groups replica_units ref_strings
-    set kinds {}
-    set group -1
-    foreach count $groups {
-        incr group
-        lappend kinds [list "unit $group" [expr {int($count)}]]
-        if {$count != int($count)} {lappend kinds [list "half $group" 1]}
+# CENTRED ORDER
+# Places items of several kinds in slots so that every kind's slots sum to zero about the
+# centre. A kind of odd count puts one item in the centre or three in a zero-sum triple
+# ({-1 -2 +3} against {+1 +2 -3}, then {-4 -5 +6} against {+4 +5 -6}); a dummy fills the centre
+# when the odd kinds are even in number. The rest go in mirrored pairs, each kind spread
+# evenly from the ends to the centre. Items of odd kinds must share one width.
+proc centred_order {kinds} {
+    set odd {}
+    set even {}
+    foreach kind $kinds {
+        lassign $kind item count
+        if {$count % 2} {lappend odd $kind} elseif {$count > 0} {lappend even $kind}
     }
-    lappend kinds [list replica $replica_units] [list ref $ref_strings]
+    if {[llength $odd] % 2} {
+        set odd [lsort -integer -index 1 $odd]
+    } elseif {[llength $odd]} {
+        set odd [concat {{dummy 1}} [lsort -integer -index 1 $odd]]
+    }
+    set slot [dict create]
+    set step 0
+    foreach kind $odd {
+        lassign $kind item count
+        if {$step == 0} {
+            dict set slot 0 $item
+            set used 1
+        } else {
+            if {$count < 3} {error "centred_order: $item has $count items, too few for a triple"}
+            set b [expr {3 * (($step - 1) / 2)}]
+            set sign [expr {$step % 2 ? -1 : 1}]
+            foreach position [list [expr {$b + 1}] [expr {$b + 2}] [expr {-($b + 3)}]] {
+                dict set slot [expr {$sign * $position}] $item
+            }
+            set used 3
+        }
+        if {$count > $used} {lappend even [list $item [expr {$count - $used}]]}
+        incr step
+    }
+    set centre {}
+    foreach position [lsort -integer [dict keys $slot]] {lappend centre [dict get $slot $position]}
 
     set pairs {}
-    set centre {}
-    foreach kind [lsort -integer -index 1 $kinds] {
+    foreach kind $even {
         lassign $kind item count
         set half [expr {$count / 2}]
-        for {set i 0} {$i < $half} {incr i} {
-            lappend pairs [list $item [expr {($i + 0.5) / $half}]]
-        }
-        if {$count % 2} {
-            if {[llength $centre] % 2} {lappend centre $item} else {set centre [linsert $centre 0 $item]}
-        }
+        for {set i 0} {$i < $half} {incr i} {lappend pairs [list $item [expr {($i + 0.5) / $half}]]}
     }
     set left {}
     foreach pair [lsort -real -index 1 $pairs] {lappend left [lindex $pair 0]}
@@ -228,10 +248,16 @@ proc array_order {} {
 
 proc width {item} {
     global ref_segments
-    switch [lindex $item 0] {
-        half {return 4}
-        ref {return $ref_segments}
-        default {return 2}
+    expr {[lindex $item 0] eq "ref" ? $ref_segments : 2}
+}
+
+# Prints each kind's centroid in um from the row's centre, the check that the order holds it.
+proc centroids {label places x_centre} {
+    dict for {kind positions} $places {
+        if {$kind eq "dummy"} continue
+        set sum 0.0
+        foreach position $positions {set sum [expr {$sum + $position - $x_centre}]}
+        puts [format "centroid %-6s %-8s %+.3f um" $label $kind [expr {$sum / [llength $positions]}]]
     }
 }
 
@@ -241,22 +267,43 @@ set base [dict create bottom [expr {$y_mos - 1.5}] top [expr {$y_res + 30.5}]]
 set reach {}
 set x 0.0
 
-for {set i 0} {$i < 2 * $load_segments} {incr i} {
-    set side [expr {(($i + 1) / 2) % 2 ? "N" : "P"}]
-    single RL$side$i $x $load_segment OUT$side VCMS
+# Loads: OUTP and OUTN segments about one centre, with a dummy on VSS where needed.
+set places {}
+set x_first $x
+set index 0
+foreach side [centred_order [list [list P $load_segments] [list N $load_segments]]] {
+    if {$side eq "dummy"} {
+        single RLD$index $x $load_segment VSS VSS
+    } else {
+        single RL$side$index $x $load_segment OUT$side VCMS
+    }
+    dict lappend places $side $x
     set x [expr {$x + $pitch}]
+    incr index
 }
-foreach side {A B} {
-    chain L$side $x $lift_segments $segment T$side TOP$side
-    set x [expr {$x + $lift_segments * $pitch}]
+centroids load $places [expr {($x_first + $x - $pitch) / 2.0}]
+
+set index 0
+foreach side [centred_order [list [list A $lift_segments] [list B $lift_segments]]] {
+    single L$side$index $x $segment T$side TOP$side
+    set x [expr {$x + $pitch}]
+    incr index
 }
 
-set order [concat [lrepeat $dummy_units dummy] [array_order] [lrepeat $dummy_units dummy]]
+set kinds {}
+set group 0
+foreach count $groups {
+    lappend kinds [list "unit $group" [expr {int($count)}]]
+    if {$count != int($count)} {lappend kinds [list "half $group" 2]}
+    incr group
+}
+lappend kinds [list replica $replica_units] [list ref $ref_strings]
+set order [concat [lrepeat $dummy_units dummy] [centred_order $kinds] [lrepeat $dummy_units dummy]]
 set x_start $x
 foreach item $order {set x [expr {$x + [width $item] * $pitch}]}
 set x_centre [expr {($x_start + $x - $pitch) / 2.0}]
 set x $x_start
-set moments {}
+set places {}
 set index 0
 foreach item $order {
     lassign $item kind group
@@ -264,26 +311,22 @@ foreach item $order {
     switch $kind {
         dummy {unit $name $x VSS VSS VSS}
         unit {unit $name $x GT$group S1 S2}
-        half {half_unit $name $x GT$group}
+        half {
+            # The left one of the pair takes S1, the right one S2.
+            if {[dict exists $places $item]} {
+                unit $name $x GT$group H$group S2
+            } else {
+                unit $name $x GT$group S1 H$group
+            }
+        }
         replica {unit $name $x VCTRL TOPA X}
         ref {chain $name $x $ref_segments $segment TOPB X}
     }
-    set centroid [expr {$x + ([width $item] - 1) * $pitch / 2.0 - $x_centre}]
-    dict lappend moments [expr {$kind eq "half" ? "unit $group" : $item}] \
-        $centroid [expr {$kind eq "half" ? 2 : 1}]
+    dict lappend places $item [expr {$x + ([width $item] - 1) * $pitch / 2.0}]
     set x [expr {$x + [width $item] * $pitch}]
     incr index
 }
-dict for {kind values} $moments {
-    if {$kind eq "dummy"} continue
-    set sum 0.0
-    set weight 0
-    foreach {position count} $values {
-        set sum [expr {$sum + $position * $count}]
-        incr weight $count
-    }
-    puts [format "centroid %-8s %+.2f um" $kind [expr {$sum / $weight}]]
-}
+centroids array $places $x_centre
 
 for {set i 0} {$i < $rx_segments} {incr i} {
     single RX$i $x $segment RS X
@@ -304,13 +347,16 @@ proc tie {x1 x2 y} {
 
 # INPUT PAIR AND DIODE
 # Multi-finger blocks with one gate bar on top; drains and sources drop to the top channel.
+# The strips stay on metal1: the generator's metal2 on them ends 0.15 um from its gate bar (M2.b).
 proc block {name x y parameters drain source gate} {
-    place sg13_lv_nmos $name $x $y [concat $parameters {m 1 conn_gates 1 topc 1 botc 0}]
+    place sg13_lv_nmos $name $x $y [concat $parameters {m 1 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0}]
     lassign [pin $name D0] x0 y0
     lassign [pin $name S1] x1
     set fingers [dict get $parameters nf]
     for {set i 0} {$i <= $fingers} {incr i} {
-        drop top [expr {$i % 2 ? $source : $drain}] [expr {$x0 + $i * ($x1 - $x0)}] $y0 0.2 above
+        set xi [expr {$x0 + $i * ($x1 - $x0)}]
+        via via1 $xi $y0
+        drop top [expr {$i % 2 ? $source : $drain}] $xi $y0 0.2 above
     }
     lassign [pin $name G] xg yg
     drop gate $gate $xg $yg
@@ -320,8 +366,8 @@ proc block {name x y parameters drain source gate} {
 set y_pair_tie [expr {[track_y top VSS] + 1.5}]
 set y_pair [expr {$y_pair_tie + 1.5}]
 set y_gate_base 0
-foreach parameters [list $diode_block $pair_block] {
-    place sg13_lv_nmos probe 0 $y_pair [concat $parameters {m 1 conn_gates 1 topc 1 botc 0}]
+foreach parameters [list $diode_block $sink_block $pair_block] {
+    place sg13_lv_nmos probe 0 $y_pair [concat $parameters {m 1 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0}]
     lassign [bounds probe] x1 y1 x2 y2
     select cell probe
     delete
@@ -335,7 +381,8 @@ foreach device {M1 M2 M2 M1} suffix {a a b b} {
     lassign [block $device$suffix $x $y_pair $pair_block {*}$nets] x1 y1 x2 y2
     set x [expr {$x2 + 2.0}]
 }
-lassign [block MS [expr {$x + 2.0}] $y_pair $diode_block VG RS VG] x1 y1 x2 y_pair_top
+lassign [block MS [expr {$x + 2.0}] $y_pair $diode_block VG RS VG] x1 y1 x2
+lassign [block MSN [expr {$x2 + 4.0}] $y_pair $sink_block RS VSS VBT] x1 y1 x2
 set x_pair_end $x2
 
 # GATE BIAS AND COUPLING
@@ -357,7 +404,7 @@ set y_cap [expr {$y_bias + 7.0}]
 foreach name {CP CN} net {GP GN} port {INP INN} x [list [expr {$x_centre - 3.0}] [expr {$x_centre + 3.0}]] {
     set size [expr {$coupling + 1.2}]
     if {$name eq "CP"} {set x [expr {$x - $size}]}
-    place cap_cmim $name $x $y_cap [list w $coupling l $coupling wmax 75 lmax 75]
+    place cap_cmim $name $x $y_cap [list w $coupling l $coupling wmax 75 lmax 75 ccov 40]
     set xc [expr {$x + $size / 2.0}]
     set yc [expr {$y_cap + $size / 2.0}]
 
@@ -426,7 +473,7 @@ dict for {net places} $extent {
 # PORTS
 set port_box(VDD) [list metal3 -3.0 [track_y bottom VSS] -2.0 [expr {[track_y bottom VSS] + 1.0}]]
 rect metal3 {*}[lrange $port_box(VDD) 1 end]
-foreach net {INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG VDD VSS} {
+foreach net {INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG VBT VDD VSS} {
     lassign $port_box($net) layer x1 y1 x2 y2
     box values $x1 $y1 $x2 $y2
     label $net c $layer

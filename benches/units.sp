@@ -37,8 +37,10 @@ Vvcms vcms 0 0.65
 * converge at fast_hot. The current into RS lifts X to about 0.3 V.
 Xservo vss vss sp sn vcms sx sx vss vss vss vss vss vctrl ta tb rs vg vss vdd vss vga_core
 Vservo_s sx 0 0.3
-Ita 0 ta {ireplica}
-Itb 0 tb {ireplica}
+* The branch sources give out near VDD as the PMOS mirror does, so TA stays finite while
+* the sweep holds the replica off (a plain source left TA open at slow_cold).
+Bta 0 ta I = {ireplica} * tanh((v(vdd) - v(ta)) / 0.05)
+Btb 0 tb I = {ireplica} * tanh((v(vdd) - v(tb)) / 0.05)
 Irs 0 rs {isource}
 Vvctrl vctrl 0 0.8
 Bservo servo 0 V = v(ta) - v(tb)
@@ -47,8 +49,9 @@ Bservo servo 0 V = v(ta) - v(tb)
 * rppd reads a few percent higher at fast_hot 0.3 V above the substrate than near it, so
 * R_seg is taken where RREF works: X lifted as in the servo, ireplica through the lift and
 * RREF, and TA, with no current in its lift or the replica, reading X. RS takes the
-* replica's current too, so X carries what it carries in the servo.
-Xsegment vss vss gp gn vcms gx gx vss vss vss vss vss vctrl gta gtb grs vg vss vdd vss vga_core
+* replica's current too, so X carries what it carries in the servo. Its replica is held on
+* from VDD, so TA reads X at every point of the sweeps.
+Xsegment vss vss gp gn vcms gx gx vss vss vss vss vss vdd gta gtb grs vg vss vdd vss vga_core
 Vsegment_s gx 0 0.3
 Itb_segment 0 gtb {ireplica}
 Irs_segment 0 grs {isource + ireplica}
@@ -57,15 +60,16 @@ Bunit runit 0 V = {replica_units * ref_segments / ref_strings} * v(rseg)
 
 * CODES
 * Code k drives GT0 to GTk from VCTRL. S2 sits at the servo's X, from RS less the RX drop,
-* and S1 one replica drop above it, so every triode works where the replica's do.
+* and S1 one replica drop above it, so every triode works where the replica's do. The
+* copies' TA, TB and RS sit at VSS.
 Bx x 0 V = v(rs) - {isource} * v(rseg) / {rx_segments}
 Bs1 s1 0 V = v(x) + {ireplica} * v(runit) / {replica_units}
 Econ on 0 vctrl 0 1
-X0 vss vss o0p o0n vcms c0s1 c0s2 on vss vss vss vss vctrl t0a t0b r0 vg vss vdd vss vga_core
-X1 vss vss o1p o1n vcms c1s1 c1s2 on on vss vss vss vctrl t1a t1b r1 vg vss vdd vss vga_core
-X2 vss vss o2p o2n vcms c2s1 c2s2 on on on vss vss vctrl t2a t2b r2 vg vss vdd vss vga_core
-X3 vss vss o3p o3n vcms c3s1 c3s2 on on on on vss vctrl t3a t3b r3 vg vss vdd vss vga_core
-X4 vss vss o4p o4n vcms c4s1 c4s2 on on on on on vctrl t4a t4b r4 vg vss vdd vss vga_core
+X0 vss vss o0p o0n vcms c0s1 c0s2 on vss vss vss vss vctrl vss vss vss vg vss vdd vss vga_core
+X1 vss vss o1p o1n vcms c1s1 c1s2 on on vss vss vss vctrl vss vss vss vg vss vdd vss vga_core
+X2 vss vss o2p o2n vcms c2s1 c2s2 on on on vss vss vctrl vss vss vss vg vss vdd vss vga_core
+X3 vss vss o3p o3n vcms c3s1 c3s2 on on on on vss vctrl vss vss vss vg vss vdd vss vga_core
+X4 vss vss o4p o4n vcms c4s1 c4s2 on on on on on vctrl vss vss vss vg vss vdd vss vga_core
 V0s1 s1 c0s1 0
 V0s2 x c0s2 0
 V1s1 s1 c1s1 0
@@ -79,11 +83,11 @@ V4s2 x c4s2 0
 
 .control
 set num_threads=1
-dc vvctrl 0.3 1.6 0.02
+dc vvctrl 0.3 1.6 0.05
 meas dc coarse when v(servo)=0
-let low = coarse - 0.02
-let high = coarse + 0.02
-dc vvctrl $&low $&high 0.0005
+let low = coarse - 0.05
+let high = coarse + 0.05
+dc vvctrl $&low $&high 0.002
 meas dc fine when v(servo)=0
 alter vvctrl dc = fine
 op

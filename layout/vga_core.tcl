@@ -197,10 +197,12 @@ proc unit {name x gate top_left top_right} {
 
 # CENTRED ORDER
 # Places items of several kinds in slots so that every kind's slots sum to zero about the
-# centre. A kind of odd count puts one item in the centre or three in a zero-sum triple
-# ({-1 -2 +3} against {+1 +2 -3}, then {-4 -5 +6} against {+4 +5 -6}); a dummy fills the centre
-# when the odd kinds are even in number. The rest go in mirrored pairs, each kind spread
-# evenly from the ends to the centre. Items of odd kinds must share one width.
+# centre. One kind of odd count puts an item in the centre; the others go in pairs of kinds,
+# each taking a zero-sum triple {-a -b +(a+b)} against the mirror image {+a +b -(a+b)} (first
+# {1 2 3}, then the lowest free a and b = a + 1 whose a + b is free too). A dummy takes the
+# centre when the odd kinds are even in number. Free slots between go to the mirrored pairs
+# nearest the centre that are two columns wide, as every odd kind must be, and the rest of the
+# pairs spread each kind evenly from the ends to the centre.
 proc centred_order {kinds} {
     set odd {}
     set even {}
@@ -222,18 +224,20 @@ proc centred_order {kinds} {
             set used 1
         } else {
             if {$count < 3} {error "centred_order: $item has $count items, too few for a triple"}
-            set b [expr {3 * (($step - 1) / 2)}]
-            set sign [expr {$step % 2 ? -1 : 1}]
-            foreach position [list [expr {$b + 1}] [expr {$b + 2}] [expr {-($b + 3)}]] {
-                dict set slot [expr {$sign * $position}] $item
+            if {$step % 2} {
+                set a 1
+                while {[dict exists $slot $a] || [dict exists $slot [expr {$a + 1}]]
+                       || [dict exists $slot [expr {2 * $a + 1}]]} {incr a}
+                set triple [list [expr {-$a}] [expr {-$a - 1}] [expr {2 * $a + 1}]]
+            } else {
+                set triple [lmap position $triple {expr {-$position}}]
             }
+            foreach position $triple {dict set slot $position $item}
             set used 3
         }
         if {$count > $used} {lappend even [list $item [expr {$count - $used}]]}
         incr step
     }
-    set centre {}
-    foreach position [lsort -integer [dict keys $slot]] {lappend centre [dict get $slot $position]}
 
     set pairs {}
     foreach kind $even {
@@ -243,6 +247,22 @@ proc centred_order {kinds} {
     }
     set left {}
     foreach pair [lsort -real -index 1 $pairs] {lappend left [lindex $pair 0]}
+    set reach [tcl::mathfunc::max 0 {*}[lmap position [dict keys $slot] {expr {abs($position)}}]]
+    for {set position 1} {$position <= $reach} {incr position} {
+        if {[dict exists $slot $position]} continue
+        set item dummy
+        for {set i [expr {[llength $left] - 1}]} {$i >= 0} {incr i -1} {
+            if {[width [lindex $left $i]] == 2} {
+                set item [lindex $left $i]
+                set left [lreplace $left $i $i]
+                break
+            }
+        }
+        dict set slot $position $item
+        dict set slot [expr {-$position}] $item
+    }
+    set centre {}
+    foreach position [lsort -integer [dict keys $slot]] {lappend centre [dict get $slot $position]}
     return [concat $left $centre [lreverse $left]]
 }
 

@@ -11,20 +11,7 @@ Xcmfb vcms vocm vcmfb_drive vbt vg vdd 0 cmfb_amp
 Xota ta tb vctrl_drive vbn vdd 0 replica_ota
 Xbias iref vbn vbp ta tb rs vdd 0 bias_mirror
 
-Xwire_outp outp 0 cparasitic c=25f
-Xwire_outn outn 0 cparasitic c=25f
-Xwire_s1 s1 0 cparasitic c=40f
-Xwire_s2 s2 0 cparasitic c=40f
-Xwire_vctrl vctrl_load 0 cparasitic c=20f
-Xwire_gt0 gt0 0 cparasitic c=10f
-Xwire_gt1 gt1 0 cparasitic c=10f
-Xwire_gt2 gt2 0 cparasitic c=15f
-Xwire_gt3 gt3 0 cparasitic c=20f
-Xwire_gt4 gt4 0 cparasitic c=35f
-Xwire_vcms vcms 0 cparasitic c=10f
 Xwire_vcmfb vcmfb_load 0 cparasitic c=15f
-Xwire_ta ta 0 cparasitic c=10f
-Xwire_tb tb 0 cparasitic c=10f
 Xwire_vbn vbn 0 cparasitic c=30f
 Xwire_vbp vbp 0 cparasitic c=20f
 Xwire_vbt vbt 0 cparasitic c=30f

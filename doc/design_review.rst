@@ -1,11 +1,14 @@
 Design review
 =============
 
-Findings R1 to R12 were raised against the plan before design work began. The table
-sets each of them against the first transistor circuit. "Now" quotes the schematic
-sign-off run ``signoff run signoff/liavga.toml`` at tt, slow_cold and fast_hot unless it
-names another run. Findings N1 to N4 came up while building the first circuit, and S1 and
-S2 from a second reading of the plan.
+Findings R1 to R12 were raised against the plan before design work began. Findings N1 to
+N4 came up while building the first circuit, and S1 and S2 from a second reading of the
+plan. V1 to V10 come from a review of the first transistor circuit at nine corners, and G1
+to G10 from a review of the gm servo's plan, which changed the architecture.
+
+"Now" quotes the schematic sign-off run ``signoff run signoff/liavga.toml`` over the five
+corners of the lock and the two crossings kept as corners (ss_hot_bcs, ff_cold_wcs), unless
+it names another run. The README gives the same rows with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -24,24 +27,24 @@ S2 from a second reading of the plan.
      - Both replica branches return to X, held dV/2 below RS by RX (twelve unit segments),
        with the lift resistors above.
      - ``replica`` prints ``midpoint_mv``; ``ac``
-     - Midpoint -3.5 mV from the mean of S1 and S2 at tt, but -14.9 mV at fast_hot and
-       6.2 mV at slow_cold (open, see pending).
+     - Midpoint -4.7 mV at tt, +0.1 mV at slow_cold, but -10.6 mV at fast_hot and
+       -8.9 mV at fast_hot_low (open, see pending and V6).
    * - R2
      - MS mis-biased and rectifying the input tone, 1 to 3.5 dB of gain error.
      - Blocks the gain rows
-     - Superseded by N2: MS is a diode-connected fifth of M1 that sets the gate bias VG,
-       and sees no signal. Its bias follows the loads (fixed plus trim part).
+     - Superseded by N2: MS is a diode of 4 of M1's 32 fingers that sets the gate bias
+       VG and sees no signal. A load copy feeds it and a tail copy (MSN) sinks it.
      - ``replica`` prints ``rs_mv``
-     - RS 0.7 mV from V_S at tt, -5.5 mV at fast_hot and 4.9 mV at slow_cold from MS's
-       larger Vds (open, see pending).
+     - RS -1.9 mV from V_S at tt, +2.3 mV at slow_cold and -8.0 mV at fast_hot, from
+       MS's smaller Vds (open, see pending).
    * - R3
      - CMFB mirror pole below crossover, 10 to 30 degrees.
      - Blocks pm_cmfb
-     - Trim share of about 25 % on short devices, diode on the VOCM side driving the trim
-       gates, fixed loads and tails from one reference with the Vds of MB1 held by a cascode.
+     - Trim share of about 20 % on L = 0.75 um devices, diode on the VOCM side driving
+       the trim gates at the trims' L, fixed loads biased from the tails.
      - ``cmfb`` at every code and corner; CM error in ``function`` and ``startup``
-     - pm_cmfb 62.7 to 68.0 degrees; CM error 1.4 to 3.5 mV at the end of ``startup``
-       (``signoff sim`` at the three corners).
+     - pm_cmfb 55.1 to 66.5 degrees; CM error -5.3 to 7.7 mV at the end of
+       ``startup``.
    * - R4
      - Gate drivers inverting the thermometer code.
      - Blocks every gain row
@@ -53,52 +56,52 @@ S2 from a second reading of the plan.
      - Blocks fast_hot gains
      - Units are rppd, triode, rppd with the triode a third of R_U; triode w=2u l=1u.
      - ``replica`` prints ``headroom_v``
-     - VDD - VCTRL is 0.32 V at slow_cold and 0.65 V at fast_hot. The hot 1.08 V crossing
-       is not run yet.
+     - VDD - VCTRL is 0.30 V at slow_cold, 0.34 V at ss_hot_bcs and 0.67 V at
+       fast_hot.
    * - R6
      - No V_S window for the code-0 swing.
      - Blocks hd3 at the extremes
      - Superseded by N2: V_S = RS, about 0.3 V at every corner.
      - ``hd3`` prints the Vds - Vdsat margins of M1/M2 and M3/M4
-     - hd3 -62.4 dBc or better; the pair margin is smallest at fast_hot code 0.
+     - hd3 -57.1 dBc or better; the pair's Vds margin is 132 mV at its smallest.
    * - R7
      - Gain law without the body-effect factor n.
      - Blocks the gain rows
      - Unit counts fitted from a tt AC run (4, 7.5, 13, 23.5, 45 units on).
      - ``ac``
-     - All gain and step rows met at the three corners.
+     - All gain and step rows met at the seven corners.
    * - R8
      - 1/gm drift twice the planned figure.
      - Eats the code-4 margin
-     - Partly: the transistor term is (1 + gds R_L)/gm, about 40 % of the code-4
-       denominator (N3), so tt is centred between the extremes.
-     - ``ac`` prints ``gm1_ms``
-     - gain_12db 11.39 to 12.56 dB.
+     - gm of M1 times a segment held by the gm servo (V2); the gds R_L part of the
+       transistor term is not held, so tt is centred between the extremes.
+     - ``ac``; ``servo``
+     - gain_12db 11.25 to 12.65 dB.
    * - R9
      - Start-up slew-limited at 70 to 150 us.
      - Blocks startup
-     - 40 uA OTA tail, unit L of 1 um, 4 pF on VCTRL.
+     - Unit L of 1 um; the replica OTA's split no longer stops the loop at 1.08 V (V3).
      - ``startup``; ``function`` steps codes 0 to 4
-     - 16 us at tt and 7.5 us at fast_hot; no figure at slow_cold (N4).
+     - 17.1 to 54.3 us, longest at slow_cold.
    * - R10
      - Offset budget left out the pair.
      - Eats offset_sigma
-     - Pair 60 um^2, tails 200 um^2, fixed loads 380 um^2.
+     - Pair 120 um^2, tails 256 um^2, fixed loads 2080 um^2 per side.
      - ``offset``, 30 samples
-     - 1.23 mV sigma at tt. The one-group-at-a-time run is not done yet.
+     - 0.82 mV sigma at tt. With mismatch on one group at a time (30 samples, the other
+       transistors' mismatch off): pair 0.46, tails 0.69, loads 0.30 mV.
    * - R11
      - Replica crossover against the 2f ripple on RS.
      - Eats hd3_0db margin
      - RS no longer sees the signal (N2); crossover set for phase margin.
      - ``hd3`` prints ``vctrl_ripple_mv``; ``replica``
-     - pm_replica 50.8 to 99.6 degrees. The ripple read 0.04 to 0.08 mV in ``signoff sim``
-       at the three corners before the last PMOS resizing, and has not been reread.
+     - pm_replica 58.9 to 88.5 degrees; VCTRL ripple 0.004 to 0.011 mV.
    * - R12
      - VCTRL asked above its ceiling at slow_cold.
      - Inconsistency
      - The replica bench prints the headroom.
      - ``replica`` at slow_cold
-     - 0.32 V of headroom.
+     - 0.30 V of headroom.
    * - N1
      - The plan put TB on the OTA's diode side. With the branch currents fed from the top,
        TA rises with the replica resistance, and the diode side is the non-inverting input,
@@ -111,10 +114,10 @@ S2 from a second reading of the plan.
      - With DC-coupled gates V_S spans 0.24 to 0.41 V over the corners (pair alone), and
        the pair area for offset makes it worse.
      - Blocks hd3 and the gain rows at the extremes
-     - The plan's fallback: AC coupling (8 pF, 500 kohm, about 40 kHz) with the gate bias
-       VG from MS. The bias resistors add about 5 nV/rtHz at the input.
+     - The plan's fallback: AC coupling (8 pF, 1 Mohm as two rhigh segments, about
+       20 kHz) with the gate bias VG from MS.
      - ``hd3``, ``noise``
-     - noise_12db 13.1 to 16.3 nV/rtHz (stretch, missed at fast_hot).
+     - noise_12db 10.7 to 14.4 nV/rtHz (stretch, met).
    * - N3
      - Pair and tail output conductance: gds R_L of M1 was 1.7 at L = 0.13 um, and the
        tails (7 to 15 kohm) shunt the code-0 degeneration.
@@ -122,14 +125,14 @@ S2 from a second reading of the plan.
      - M1 at l=0.5u; counts fitted with the tails in place. A constant-gm tail bias is
        the planned remedy for the 1/gm term.
      - ``ac``
-     - Gains within 0.61 dB of nominal at every code and corner.
+     - Gains within 0.75 dB of nominal at every code and corner.
    * - N4
      - The five-transistor OTA needs 10.8 mV between TA and TB at slow_cold to hold VCTRL
        at 0.76 V under a 1.08 V supply.
      - Blocks startup at slow_cold
-     - None yet: no room for cascodes on the diode side; a gain stage is needed.
+     - A replica drop of 0.35 V, so the same OTA needs a smaller split (V3).
      - ``startup``, ``replica``
-     - Open, listed in signoff/pending.
+     - Closed: 2.5 mV between TA and TB at slow_cold, startup 54.3 us.
    * - S1
      - Replica mismatch sets R_U through the lift (factor 3.7), with no mismatch row on
        the gain.
@@ -137,12 +140,147 @@ S2 from a second reading of the plan.
      - Rows ``gain_0db_mismatch`` and ``gain_12db_mismatch`` in the project's
        configuration: 30 fixed-seed samples at slow_cold and fast_hot.
      - ``ac`` with samples
-     - Met: -0.69 to 0.74 dB and 11.17 to 12.75 dB over 60 samples.
+     - Met: -0.48 to 0.40 dB and 11.55 to 12.55 dB over 60 samples.
    * - S2
      - The specification asks for an own script measuring LU.b and the wide-metal rules.
      - Layout
-     - Not written: the project writes no check that signoff makes. The kit's KLayout
-       deck that signoff's drc runs holds LU.b (20 um) and M1.e, Mn.e, M1.f and Mn.f,
-       read in its rule files. Whether the run applies them is seen once vga_core is drawn.
-     - signoff's ``drc`` on the drawn core
-     - Open, listed in signoff/pending.
+     - Not written: the project writes no check that signoff makes. The drc report of
+       the drawn core shows LU.b run in the front-end deck with no finding, and M1.e,
+       M1.f and M2.e to M5.f run in the back-end deck with none. The deck has no
+       wide-metal spacing rule for TopMetal.
+     - signoff's ``drc`` on the drawn core (``signoff run signoff/vga_core.toml``)
+     - Listed in signoff/pending, since the specification's own script is not written.
+   * - V1
+     - Gain left its limits at the supply crossings: code 0 -1.16 dB at ff, 1.08 V, 125 C
+       and +1.15 dB at ss, 1.32 V, -40 C.
+     - Blocks the gain rows
+     - The lock has five corners with slow_cold_high and fast_hot_low. Four more
+       crossings were run once (doc/crossings.md), and two are kept as corners.
+     - ``ac`` at every corner
+     - gain_0db -0.33 to 0.13 dB, gain_12db 11.25 to 12.65 dB over seven corners.
+   * - V2
+     - The transistor term (1 + gds R_L)/gm is fixed in ohms and moved code 4 by -1.0 dB
+       hot and +0.7 dB cold.
+     - Blocks gain_12db
+     - gm times an rppd segment held by the gm servo from the 10 uA reference; M1/M2 at
+       240 um. The gds R_L part (0.8 to 1.1) is not held.
+     - ``servo``, ``ac``
+     - gm of M1 times a segment 59.3 to 61.6 at the five corners (an operating-point
+       probe); gain_12db within 0.75 dB.
+   * - V3
+     - The replica OTA's split moved R_U by -7 % to +8 %.
+     - Eats the gain margin
+     - Two replica units, a drop of 0.35 V (15 uA branches), 8u/24u inputs, a 10u/8u
+       mirror, a quarter-unit tail and 20 pF on VCTRL. The five-transistor OTA's gain is
+       bounded near 60 by the NMOS inputs' own gm/gds.
+     - ``replica`` prints ``split_pct``; row replica_split_mismatch
+     - Split -1.53 % (fast_hot) to +1.06 % (slow_cold); -1.88 to +1.37 % over 60
+       mismatch samples. 1.5 % is missed at fast_hot by 0.03 %.
+   * - V4
+     - The output common mode followed V_S and landed 24 mV low at ff_hot_wcs.
+     - Blocks hd3 at the hot corners
+     - Loads biased from the tails, CMFB tail a copy of the tails with a cascode, CMFB
+       diodes matched to the trim loads.
+     - ``startup`` prints ``cm_error_mv``
+     - -5.3 to 7.7 mV over seven corners, 0.1 mV at ff_hot_wcs.
+   * - V5
+     - The loads' output resistance shunted R_L and moved with the supply.
+     - Eats the gain margin
+     - Fixed loads at L = 4 um; trim loads at L = 0.75 um.
+     - ``ac`` at both supplies
+     - Code 4 moves 0.15 dB (slow_cold to slow_cold_high) and 0.27 dB (fast_hot to
+       fast_hot_low).
+   * - V6
+     - The replica channel sat -14.9 to +6.2 mV from V_S.
+     - Eats the gain margin at slow_cold
+     - RX fed by a fixed 45 uA, MS fed by a load copy and sunk by a tail copy.
+     - ``replica`` prints ``midpoint_mv`` and ``rs_mv``
+     - -10.6 to +0.1 mV. The rest is MS's drain voltage (pending replica_centring).
+   * - V7
+     - hd3 was read at 0.346 Vppd where the gain was low.
+     - Eats hd3 margin
+     - The tone is set from the gain measured at 2 MHz, and a figure is printed only
+       within 2 % of 0.4 Vppd.
+     - ``hd3`` prints ``vout_ppd``; tests of measure/hd3.py
+     - Every run within 2 % of 0.4 Vppd.
+   * - V8
+     - Startup gave no figure at slow_cold, and the one-group offset run was not done.
+     - Blocks startup
+     - V3; the offset run is R10.
+     - ``startup``
+     - 17.1 to 54.3 us at every corner.
+   * - V9
+     - A plain ``make`` built only the decoder.
+     - Build
+     - ``all`` comes first in the Makefile and builds every netlist and the layout.
+     - ``make`` in CI
+     - Done.
+   * - V10
+     - Five small sheets were typed out by a script that is not a regular array writer.
+     - Sources
+     - The sheets are the sources, edited in xschem; only the array of ``vga_core`` keeps
+       its script, checked by signoff's rebuilt.
+     - ``rebuilt``
+     - Done.
+   * - G1
+     - The servo holds gm R but not the gds terms of the pair, loads and tails.
+     - Eats the gain margin
+     - Centring between the corners; longer loads (V5).
+     - ``ac``
+     - As V2.
+   * - G2
+     - The servo's master pair and its resistors add mismatch (about 4.8 % sigma on gm
+       estimated).
+     - Eats the mismatch margin
+     - Master at 8 of the pair's 32 fingers, long PMOS mirror.
+     - gain mismatch rows
+     - Met (S1).
+   * - G3
+     - The planned comparison node NB was no integrator, so the servo had a static error.
+     - Blocks the servo
+     - A separate servo OTA compares NA with Q and drives VCX with 8 pF.
+     - ``servo``
+     - DC loop gain 19.7 to 38.9 dB.
+   * - G4
+     - Loads on VBPT could exceed the tails, leaving the CMFB without range.
+     - Blocks the CMFB
+     - The fixed loads take 13 sixteenths of the tail current; the trims carry the rest.
+     - ``cmfb``, ``startup``
+     - As V4.
+   * - G5
+     - More tail current cuts the pair's headroom and hd3 at the hot corners.
+     - Eats hd3 margin
+     - Tails of 204.8 um at L = 1.25 um; hd3 prints the Vds margins.
+     - ``hd3``
+     - hd3 -57.1 dBc or better.
+   * - G6
+     - A capacitor from VCX to ground would pass supply ripple into the tails.
+     - Eats PSRR
+     - The servo's capacitor goes to VDD, as MX's source does.
+     - ``psrr``
+     - psrr_12db 44.8 dB or better (stretch).
+   * - G7
+     - The servo is a new loop with no stability row.
+     - Blocks the servo
+     - Row pm_servo in the project's configuration.
+     - ``servo``
+     - pm_servo 54.8 to 89.5 degrees.
+   * - G8
+     - I_c flowing the wrong way, or VG lagging, could latch the servo at start-up.
+     - Blocks startup
+     - Both currents of the ratio come from NMOS sinks behind cascodes on VG.
+     - ``startup`` from a supply ramp
+     - As V8.
+   * - G9
+     - A bigger pair loads the AC coupling divider and the bandwidth.
+     - Eats bandwidth and gain
+     - 8 pF coupling against the pair's gate; counts fitted with it in place.
+     - ``ac``
+     - bandwidth_12db 28.0 MHz or more.
+   * - G10
+     - The master and RX need placing in the layout's matching.
+     - Layout
+     - The servo is a block of its own; the core's array holds the units, replica and
+       reference interleaved.
+     - ``signoff run signoff/vga_core.toml``
+     - See the README for the drawn core.

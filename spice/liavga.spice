@@ -11,22 +11,9 @@ Xota TA TB VCTRL VBN VDD VSS replica_ota
 Xbias IREF VBN VBP TA TB RS VDD VSS bias_mirror
 
 * WIRE LOADS
-* Estimates for the routing between blocks: outputs and sources run across the array,
-* VCTRL and the group gates reach every unit.
-Xwire_outp OUTP VSS cparasitic c=25f
-Xwire_outn OUTN VSS cparasitic c=25f
-Xwire_s1 S1 VSS cparasitic c=40f
-Xwire_s2 S2 VSS cparasitic c=40f
-Xwire_vctrl VCTRL VSS cparasitic c=20f
-Xwire_gt0 GT0 VSS cparasitic c=10f
-Xwire_gt1 GT1 VSS cparasitic c=10f
-Xwire_gt2 GT2 VSS cparasitic c=15f
-Xwire_gt3 GT3 VSS cparasitic c=20f
-Xwire_gt4 GT4 VSS cparasitic c=35f
-Xwire_vcms VCMS VSS cparasitic c=10f
+* Estimates for the bias routing between blocks. The nets that run across the array are
+* in the extracted vga_core.
 Xwire_vcmfb VCMFB VSS cparasitic c=15f
-Xwire_ta TA VSS cparasitic c=10f
-Xwire_tb TB VSS cparasitic c=10f
 Xwire_vbn VBN VSS cparasitic c=30f
 Xwire_vbp VBP VSS cparasitic c=20f
 Xwire_vbt VBT VSS cparasitic c=30f

@@ -15,3 +15,10 @@ Open: a diode cannot hold its drain at VOCM, since at fast_hot the gate would ha
 below the drain. Making V_S follow VOCM - VGS in part (a follower of M1's type from VOCM
 feeding X) shrank the error by about a quarter in a trial, and the output common-mode error
 went to 12.9 mV at slow_cold_high and -8.6 mV at fast_hot_low. Listed with replica_centring.
+
+Third attempt: with MS fed by a copy of an eighth of a load, feed and sink agree within
+1.5 uA, so RX carries ITX alone. The midpoint reads +0.1 mV at slow_cold but still -10.6 mV
+at fast_hot and -8.9 mV at fast_hot_low, and RS -8.0 and -7.8 mV there (replica bench,
+schematic, the run over the five corners and two crossings). The remainder is the drain
+voltage term above. Shifting MS's drain 0.15 V up in a trial deck at fast_hot moved the gain
+of code 4 by +0.11 dB only, so the gain rows do not depend on closing it.

@@ -256,7 +256,8 @@ it names another run. The README gives the same rows with the core extracted.
    * - G6
      - A capacitor from VCX to ground would pass supply ripple into the tails.
      - Eats PSRR
-     - The servo's capacitor goes to VDD, as MX's source does.
+     - The servo's 8 pF goes to VDD, as MX's source does; the OTA's own 4 pF stays on
+       VSS.
      - ``psrr``
      - psrr_12db 44.8 dB or better (stretch).
    * - G7

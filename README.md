@@ -15,40 +15,42 @@ pair's own transistor term.
 
 ```
  VDD ─────────┬───────────────────────────────────────────┬──────────────
-       vga_sources: M5 fixed + M5T trim          M6 fixed + M6T trim
+       vga_sources: M5 fixed + M5T trim (VBPT, VCMFB)  M6 fixed + M6T trim
               │                VCMFB (trim gates)          │
  OUTN ◄───────┼──── RL ──── VCMS ──── RL ──────────────────┼──────────► OUTP
               │              └──► cmfb_amp ◄── VOCM        │
  INP ─500Ω─┤├─ M1 ─┘                                       └─ M2 ─┤├─500Ω─ INN
-       8 pF  │ 500k to VG                                     │
+       8 pF  │ 1M to VG                                       │
             S1 ──[ units: rppd ─ triode ─ rppd, groups T0..T4 ]── S2
             │                  ▲ gates GT0..GT4                │
-        M3 tail        gate_drivers (supply VCTRL) ◄── ENB[4:1] ◄── gain_decoder ◄── G[2:0]
+        M3 tail (VBT)  gate_drivers (supply VCTRL) ◄── ENB[4:1] ◄── gain_decoder ◄── G[2:0]
                                ▲
-       VCTRL ◄── replica_ota ◄── TA, TB (replica unit against RREF, centred on RS)
-       MS (diode, one fifth of M1) sets VG, so the pair's sources sit at RS, about 0.3 V
-       IREF 10 uA ──► bias_mirror ──► tails, loads, CMFB, OTA, MS and replica currents
+       VCTRL ◄── replica_ota ◄── TA, TB (replica units against RREF, centred on RS)
+       MS (diode, 4 of M1's 32 fingers, fed by a load copy, sunk by MSN) sets VG
+       VBT ◄── servo_ota ◄── gm_servo (master pair against an rppd step): gm of M1 times R fixed
+       IREF 10 uA ──► bias_mirror ──► VBN, VBP, replica and RX branch currents
 ```
 
 | cell | kind | contents |
 |---|---|---|
-| `vga_core` | xschem, typed out by `xschem/make_vga_core.py` | M1/M2, coupling capacitors and gate bias, units in groups T0..T4, replica and RREF with lift resistors, RL, MS and RX |
-| `vga_sources` | xschem | split tails M3/M4, fixed and trim PMOS loads |
+| `vga_core` | xschem, typed out by `xschem/make_vga_core.py`; drawn in `layout/vga_core.tcl` | M1/M2, coupling capacitors and gate bias, units in groups T0..T4, replica and RREF with lift resistors, RL, MS, MSN, RX and RG |
+| `vga_sources` | xschem | split tails M3/M4 on VBT, fixed and trim PMOS loads, their bias from the tails, MS's feed |
 | `cmfb_amp` | xschem | NMOS pair comparing VCMS with VOCM, diode on the VOCM side driving the trim loads |
-| `replica_ota` | xschem | five-transistor OTA, TA on the diode side, 4 pF on VCTRL |
+| `replica_ota` | xschem | five-transistor OTA, TA on the diode side, 20 pF on VCTRL |
+| `gm_servo` | hand-written SPICE (`spice/gm_servo.spice`) | master pair at an eighth of M1 with an rppd step at its gates, comparison current, tail bias VBT |
+| `servo_ota` | xschem | five-transistor OTA of the gm servo, 4 pF on its output VCX (the servo adds 8 pF to VDD) |
 | `gate_drivers` | xschem | inverters supplied from VCTRL; GT0's input tied low |
-| `bias_mirror` | xschem | stacked 10 uA reference diode, VBN filter, cascoded PMOS reference, branch currents |
+| `bias_mirror` | xschem | stacked 10 uA reference diode, VBN filter, cascoded PMOS reference, replica and RX branch currents |
 | `gain_decoder` | SystemVerilog, mapped by yosys to kit cells | G[2:0] to active-low thermometer ENB[4:1], codes 5 to 7 clamp to 12 dB |
-| `liavga` | hand-written SPICE (`spice/liavga.spice`) | the top level with estimated wire loads |
+| `liavga` | hand-written SPICE (`spice/liavga.spice`) | the top level with estimated wire loads on the bias nets |
 
-The five small sheets are typed out by `xschem/make_small_cells.py`; both scripts are
-committed beside their sheets, and signoff's rebuilt check holds the sheets equal to a fresh
-run of the scripts.
+The array sheet of `vga_core` is typed out by its script, and signoff's rebuilt check holds
+the committed sheet equal to a fresh run. The other sheets are sources, edited in xschem.
 
 | pin | use |
 |---|---|
 | VDD, VSS | 1.08 to 1.32 V supply |
-| INP, INN | input, AC coupled (high-pass about 40 kHz), any common mode |
+| INP, INN | input, AC coupled (high-pass about 20 kHz), any common mode |
 | OUTP, OUTN | output, 0.4 Vppd differential into 1 pF each, common mode at VOCM |
 | VOCM | output common-mode reference, 0.65 V, gate input |
 | IREF | 10 uA reference current into the IP |
@@ -84,7 +86,8 @@ and the review of the plan in `doc/design_review.rst`.
 ## Running it
 
 The sign-off tool `signoff` is required; it is installed on the project's machines with
-ngspice 45, xschem, yosys and Icarus Verilog, and the IHP SG13G2 kit under `$PDK_ROOT`.
+ngspice 45, xschem, yosys, Icarus Verilog, Magic and a Python with the klayout module
+(`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
@@ -96,8 +99,15 @@ make check       # tests, then signoff on every configuration, then the pending 
 While designing, one bench at one corner is run with
 `signoff sim signoff/liavga.toml ac --corner tt`.
 
-The kit's KLayout decks that signoff's drc check runs hold LU.b and the wide-metal spacing
-rules (M1.e, Mn.e, M1.f, Mn.f), so the project writes no script of its own for them.
+`vga_core` is drawn by `layout/vga_core.tcl` (`make layout`), a Magic script that places
+the kit's devices common-centroid, and `layout/extblock.py` adds the resistor layers that
+Magic leaves out. The GDS is built, never committed. `signoff/vga_core.toml` signs the drawn
+core off on its own (KLayout DRC, netgen LVS, extraction, Magic's DRC count), and the main
+configuration simulates it extracted. The kit's KLayout decks that signoff's drc check runs
+hold LU.b and the metal spacing rules (M1.e, Mn.e, M1.f, Mn.f), so the project writes no
+script of its own for them.
+
+![vga_core as drawn](doc/vga_core_layout.png)
 
 ## Changes from the plan
 
@@ -106,5 +116,11 @@ rules (M1.e, Mn.e, M1.f, Mn.f), so the project writes no script of its own for t
   therefore has a VG port in place of VCMI.
 - The replica OTA's non-inverting input (the diode side) is TA, not TB; the plan's wiring is
   positive feedback (`doc/design_review.rst`, N1).
-- `bias_mirror` takes VCMFB, so MS gets one fifth of both load parts and stays at the
-  current density of M1.
+- The tails are biased by a gm servo (`gm_servo`, `servo_ota`) that holds gm of M1 times an
+  rppd segment, in place of a plain copy of the reference, because the pair's transistor term
+  moved code 4 by about 1.7 dB over the corners (`doc/design_review.rst`, V2). The loads, the
+  CMFB tail and MS's current follow the tails.
+- MS takes its current from a copy of an eighth of a load in `vga_sources` and returns it
+  through MSN, a copy of an eighth of a tail, so RX carries only the fixed RX branch current.
+- The replica branches run at 15 uA for a 0.35 V replica drop (two units, two reference
+  strings), so the replica OTA's systematic offset is a smaller part of R_U (V3).

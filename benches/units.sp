@@ -23,8 +23,8 @@ vga_core units: S1 to S2 resistance at each code against the reference string
 .csparam group4 = {group4}
 
 * Branch currents of bias_mirror: MPA and MPB into TA and TB, MPX (ITX) into RS.
-.param ireplica = 10u
-.param isource = 30u
+.param ireplica = 15u
+.param isource = 45u
 
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0

@@ -7,7 +7,7 @@ set ref_segments    3                       ;# per reference string
 set lift_segments   2                       ;# in parallel per side, TA-TOPA and TB-TOPB
 set load_segments   3                       ;# in parallel per side
 set rx_segments     4                       ;# in parallel, RS-X
-set rg_segments     4                       ;# in parallel, X-VSS
+set rg_segments     7                       ;# in parallel, X-VSS
 set dummy_units     2                       ;# at each end of the array
 set segment         {w 0.5 l 28}
 set load_segment    {w 0.5 l 27.5}
@@ -16,7 +16,7 @@ set pair_block      {w 7.5 l 0.5 nf 16}     ;# M1 and M2 are two blocks each, dr
 set diode_block     {w 7.5 l 0.5 nf 4}      ;# MS
 set sink_block      {w 6.4 l 1.25 nf 4}     ;# MSN
 set coupling        73                      ;# CP and CN, square
-set bias_resistor   {w 0.5 l 170}           ;# RBP and RBN
+set bias_resistor   {w 0.5 l 170}           ;# RBP0, RBP1, RBN0 and RBN1, two in series a side
 
 # Magic takes its own options in argv, so the output folder comes from the environment.
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -34,7 +34,7 @@ foreach count $groups {
 set channels [dict create \
     bottom {VSS GT0 GT1 GT2 GT3 GT4 VCTRL X VCMS TOPA TOPB} \
     top    [concat {S1 S2} $halves {OUTP OUTN RS VG TOPA TOPB X TA TB VSS}] \
-    gate   {GP GN VG VBT}]
+    gate   {GP GN VG VBT BP BN}]
 set y_mos 0.0                               ;# lower edge of the triode row
 set y_tie 3.5                               ;# substrate tie under the resistors
 set y_res 5.0                               ;# lower end of every resistor column
@@ -406,21 +406,30 @@ lassign [block MSN [expr {$x2 + 4.0}] $y_pair $sink_block RS VSS VBT] x1 y1 x2
 set x_pair_end $x2
 
 # GATE BIAS AND COUPLING
-# RBN sits 3 um right of RBP, so its left drop crosses RBP's body rather than its pad.
-set y_bias [expr {[track_y gate VG] + 2.0}]
-foreach name {RBP RBN} net {GP GN} shift {0 3} {
+# The four halves are stacked P0 N0 N1 P1, so both sides share one centroid, each row 3 um
+# right of the one below: a row's drops then cross the lower rows' bodies, never their pads.
+# Both halves of a side put their inner net (BP, BN) at the right end.
+set bias_rows {{RBP0 GP BP} {RBN0 GN BN} {RBN1 VG BN} {RBP1 VG BP}}
+set bias_step 3.0
+set y_bias [expr {[track_y gate [lindex [dict get $channels gate] end]] + 1.0}]
+set row 0
+foreach bias_row $bias_rows {
+    lassign $bias_row name left right
+    set shift [expr {$row * $bias_step}]
     place rhigh $name [expr {$x_centre - 88.0 + $shift}] [expr {$y_bias + $shift}] \
         [concat $bias_resistor {bar 0 guard 0}]
     select cell $name
     rotate 90
     select clear
-    foreach terminal {R1 R2} target [list $net VG] {
-        lassign [pin $name $terminal] xr yr
+    set ends [lsort -real -index 1 [lmap terminal {R1 R2} {list $terminal {*}[pin $name $terminal]}]]
+    foreach place_of_end $ends target [list $left $right] {
+        lassign $place_of_end terminal xr yr
         drop gate $target $xr $yr 0.36 above
     }
+    incr row
 }
 
-set y_cap [expr {$y_bias + 7.0}]
+set y_cap [expr {$y_bias + ($row - 1) * $bias_step + 4.0}]
 foreach name {CP CN} net {GP GN} port {INP INN} x [list [expr {$x_centre - 3.0}] [expr {$x_centre + 3.0}]] {
     set size [expr {$coupling + 1.2}]
     if {$name eq "CP"} {set x [expr {$x - $size}]}

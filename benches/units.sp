@@ -34,7 +34,7 @@ Vvcms vcms 0 0.65
 * REPLICA SERVO
 * The loop that replica_ota closes: equal currents into TA and TB, and VCTRL is where TA
 * equals TB, found by two DC sweeps, since a servo source in the operating point did not
-* converge at fast_hot. The current into RS lifts X to about 0.3 V.
+* converge at fast_hot. The branch currents lift X to about 0.15 V and RS to about 0.3 V.
 Xservo vss vss sp sn vcms sx sx vss vss vss vss vss vctrl ta tb rs vg vss vdd vss vga_core
 Vservo_s sx 0 0.3
 * The branch sources give out near VDD as the PMOS mirror does, so TA stays finite while

@@ -9,7 +9,7 @@ vga_core units: S1 to S2 resistance at each code against the reference string
 .param group1 = 3.5
 .param group2 = 5.5
 .param group3 = 10.5
-.param group4 = 21.5
+.param group4 = 22
 .param replica_units = 2
 .param ref_strings = 2
 .param ref_segments = 3

@@ -67,7 +67,8 @@ it names another run. The README gives the same rows with the core extracted.
    * - R7
      - Gain law without the body-effect factor n.
      - Blocks the gain rows
-     - Unit counts fitted from a tt AC run (4, 7.5, 13, 23.5, 45 units on).
+     - Unit counts fitted from AC runs over the corners, with the core extracted
+       (4, 7.5, 13, 23.5, 45.5 units on).
      - ``ac``
      - All gain and step rows met at the seven corners.
    * - R8

@@ -1,6 +1,6 @@
 # COUNTS AND SIZES
 # Every count and size that the schematic (xschem/make_vga_core.py) sets is here.
-set groups          {4 3.5 5.5 10.5 21.5}  ;# units on GT0..GT4, a half unit is two in series
+set groups          {4 3.5 5.5 10.5 22}  ;# units on GT0..GT4, a half unit is two in series
 set replica_units   2
 set ref_strings     2
 set ref_segments    3                       ;# per reference string
@@ -10,7 +10,7 @@ set rx_segments     4                       ;# in parallel, RS-X
 set rg_segments     7                       ;# in parallel, X-VSS
 set dummy_units     2                       ;# at each end of the array
 set segment         {w 0.5 l 28}
-set load_segment    {w 0.5 l 27.5}
+set load_segment    {w 0.5 l 28.25}
 set triode          {w 2 l 1}
 set pair_block      {w 7.5 l 0.5 nf 16}     ;# M1 and M2 are two blocks each, drawn ABBA
 set diode_block     {w 7.5 l 0.5 nf 4}      ;# MS
@@ -173,7 +173,7 @@ proc chain {name x count parameters first last} {
 # UNIT
 # Segment, triode and segment in two columns, the triode between them below; a dummy has
 # every terminal on VSS.
-proc unit {name x gate top_left top_right} {
+proc unit {name x gate top_left top_right {inner {}}} {
     global pitch segment triode y_mos y_res y_tie
     set dummy [expr {$gate eq "VSS"}]
     set x_right [expr {$x + $pitch}]
@@ -184,11 +184,17 @@ proc unit {name x gate top_left top_right} {
 
     centred sg13_lv_nmos ${name}m [expr {$x + $pitch / 2.0}] $y_mos \
         [concat $triode {nf 1 m 1 topc 0 botc 1}]
-    foreach terminal {D S} x_column [list $x $x_right] {
+    foreach terminal {D S} x_column [list $x $x_right] net $inner {
         lassign [pin ${name}m $terminal] xt yt
         vwire metal2 $xt $yt [expr {$y_res + 0.39}]
         rect metal2 $x_column [expr {$y_res + 0.02}] $xt [expr {$y_res + 0.39}]
         if {$dummy} {via via1 $xt $y_tie}
+
+        # The replica's channel ends keep their names in the extracted netlist for the benches
+        if {$net ne ""} {
+            box values $xt [expr {$yt + 0.3}] $xt [expr {$yt + 0.3}]
+            label $net c metal2
+        }
     }
     lassign [pin ${name}m G] xg yg
     drop bottom $gate $xg $yg
@@ -325,6 +331,7 @@ set x_centre [expr {($x_start + $x - $pitch) / 2.0}]
 set x $x_start
 set places {}
 set index 0
+set replica 0
 foreach item $order {
     lassign $item kind group
     set name U$index
@@ -339,7 +346,10 @@ foreach item $order {
                 unit $name $x GT$group S1 H$group
             }
         }
-        replica {unit $name $x VCTRL TOPA X}
+        replica {
+            unit $name $x VCTRL TOPA X [list RA$replica RB$replica]
+            incr replica
+        }
         ref {chain $name $x $ref_segments $segment TOPB X}
     }
     dict lappend places $item [expr {$x + ([width $item] - 1) * $pitch / 2.0}]

@@ -3,9 +3,9 @@ from itertools import accumulate
 import sys
 from pathlib import Path
 
-GROUPS = (4, 3.5, 5.5, 10.5, 21.5)
+GROUPS = (4, 3.5, 5.5, 10.5, 22)
 SEGMENT = ("0.5u", "28u")
-LOAD_SEGMENT = ("0.5u", "27.5u")
+LOAD_SEGMENT = ("0.5u", "28.25u")
 TRIODE = ("2u", "1u")
 REPLICA_UNITS = 2
 

@@ -58,26 +58,48 @@ the committed sheet equal to a fresh run. The other sheets are sources, edited i
 
 ## Results
 
-Figures from the schematic, run `signoff run signoff/liavga.toml` of 2026-12-25 on this
-tree, at tt, slow_cold and fast_hot (worst of the three unless a corner is named).
-Nothing here comes from an extracted layout or from a model yet.
+Two runs of `signoff run signoff/liavga.toml` on 2026-12-25, each over the five corners of
+the lock and the two crossings kept as corners (ss_hot_bcs, ff_cold_wcs):
 
-| row | limit | result | status |
-|---|---|---|---|
-| function_tt, function | 5 codes | 5 at every corner | met |
-| startup | 100 us | 16.0 us tt, 7.5 us fast_hot, no figure at slow_cold | pending |
-| gain_0db .. gain_12db | nominal ±1 dB | -0.42 to 0.58, 2.72 to 3.38, 5.63 to 6.21, 8.62 to 9.36, 11.39 to 12.56 dB | met |
-| step_0_3 .. step_9_12 | 2.6 to 3.4 dB | 2.80 to 3.21 dB | met |
-| bandwidth_12db | 20 MHz | 36.5 MHz | met |
-| hd3_0db, hd3_12db | -40 dBc | -65.9 dBc, -62.4 dBc | met |
-| pm_cmfb | 50 deg | 62.7 deg | met |
-| pm_replica | 50 deg | 50.8 deg | met |
-| offset_sigma | 3 mV | 1.23 mV (30 samples, tt) | met |
-| power | 1.2 mW | 0.79 mW | met |
-| gain_0db_mismatch, gain_12db_mismatch | as gain rows | -0.69 to 0.74 dB, 11.17 to 12.75 dB (60 samples) | met |
-| noise_12db (stretch) | 15 nV/rtHz | 13.1 to 16.3 nV/rtHz | missed at fast_hot |
-| psrr_12db (stretch) | 40 dB | 52.8 dB (30 samples, tt) | met |
-| magic_drc, model_gain, logic_*, flow_* | | not built yet | pending |
+- schematic: every cell from its schematic, at commit d780e21;
+- extracted: `vga_core` extracted from its drawn layout (capacitance only) and the other
+  cells from their schematics, at commit d8209b3, which differs from the first by the load
+  segments (28.25 um) and half a unit more in group 4, fitted on the extracted core.
+
+Each figure is the range over the corners (and samples, where the row has them). Nothing here
+comes from a model yet.
+
+| row | limit | schematic | extracted core | status |
+|---|---|---|---|---|
+| function_tt, function | 5 codes | 5 at every corner | 5 at every corner | met |
+| startup | 100 us | 17.1 to 54.3 us | 17.4 to 54.9 us | met |
+| gain_0db | -1 to 1 dB | -0.33 to 0.13 dB | -0.29 to 0.18 dB | met |
+| gain_3db | 2 to 4 dB | 2.67 to 3.28 dB | 2.69 to 3.35 dB | met |
+| gain_6db | 5 to 7 dB | 5.50 to 6.32 dB | 5.49 to 6.37 dB | met |
+| gain_9db | 8 to 10 dB | 8.46 to 9.54 dB | 8.42 to 9.55 dB | met |
+| gain_12db | 11 to 13 dB | 11.25 to 12.65 dB | 11.20 to 12.67 dB | met |
+| step_0_3 .. step_9_12 | 2.6 to 3.4 dB | 2.80 to 3.24 dB | 2.80 to 3.23 dB | met |
+| bandwidth_12db | 20 MHz | 28.0 MHz or more | 26.4 MHz or more | met |
+| hd3_0db | -40 dBc | -59.6 dBc or less | -59.9 dBc or less | met |
+| hd3_12db | -40 dBc | -57.1 dBc or less | -57.1 dBc or less | met |
+| pm_cmfb | 50 deg | 55.1 deg or more | 55.5 deg or more | met |
+| pm_replica | 50 deg | 58.9 deg or more | 57.9 deg or more | met |
+| pm_servo (own row) | 50 deg | 54.8 deg or more | 54.8 deg or more | met |
+| offset_sigma | 3 mV | 0.82 mV (30 samples, tt) | 0.75 mV (30 samples, tt) | met |
+| power | 1.2 mW | 0.80 mW (tt) | 0.80 mW (tt) | met |
+| gain_0db_mismatch (own row) | -1 to 1 dB | -0.48 to 0.40 dB (60 samples) | -0.33 to 0.50 dB (60 samples) | met |
+| gain_12db_mismatch (own row) | 11 to 13 dB | 11.55 to 12.55 dB (60 samples) | 11.53 to 12.59 dB (60 samples) | met |
+| replica_split_mismatch (own row) | -2 to 2 % | -1.88 to 1.37 % (60 samples) | -1.78 to 1.40 % (60 samples) | met |
+| magic_drc | 0 | | 0 | met |
+| noise_12db (stretch) | 15 nV/rtHz | 10.7 to 14.4 nV/rtHz | 10.8 to 14.5 nV/rtHz | met |
+| psrr_12db (stretch) | 40 dB | 44.8 dB or more (30 samples, tt) | 46.1 dB or more (30 samples, tt) | met |
+| model_gain, logic_*, flow_* | | not built | not built | pending |
+
+The drawn core alone (`signoff run signoff/vga_core.toml`, at commit d8209b3) passes the
+kit's KLayout DRC, netgen LVS and extraction, with 0 errors in Magic's full rules and its
+unit_ratio row (the S1 to S2 resistance of each code against the replica's unit) met at the
+five corners. The crossings that are not corners were run once outside CI
+(`doc/crossings.md`).
 
 `signoff/pending` lists every row, part and planted fault that is not met or not built,
 with its reason, and CI prints it. The design failures met on the way are in `doc/notes/`,

@@ -1,0 +1,146 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import model_bench as bench  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCRIPT = Path(__file__).resolve().parent.parent / "model" / "model_bench.py"
+
+
+def synthetic_tone(a3, amplitude, gain=2.0, pole_hz=None, freq=1e6, periods=5):
+    """vout = gain (u - a3 u^3) for u = A sin(w t), each harmonic through one pole,
+    on an uneven time axis as ngspice writes it."""
+    rng = np.random.default_rng(1)
+    steps = rng.uniform(0.5e-9, 1.5e-9, size=int(periods / freq / 1e-9) + 10)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= periods / freq]
+    first = gain * (amplitude - 0.75 * a3 * amplitude ** 3)
+    third = gain * 0.25 * a3 * amplitude ** 3
+    vout = np.zeros_like(time)
+    for order, size in ((1, first), (3, third)):
+        response = 1.0 if pole_hz is None else 1.0 / (1 + 1j * order * freq / pole_hz)
+        vout += size * abs(response) * np.sin(2 * np.pi * order * freq * time + np.angle(response))
+    return time, vout
+
+
+# INPUT
+
+def test_ac_case_reads_one_pole():
+    freq, response = bench.read_ac(CASES / "model_ac_code4.txt")
+    assert 20 * math.log10(bench.gain_at(freq, response, 1e6)) == pytest.approx(12.0 - 0.0069, abs=1e-3)
+    assert bench.corner_frequency(freq, response, 1e6) == pytest.approx(25.04e6, rel=0.01)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.read_ac(CASES / "model_ac_garbled.txt")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.read_tran(tmp_path / "absent.txt")
+
+
+def test_wrong_columns_and_empty_fail(tmp_path):
+    path = tmp_path / "two.txt"
+    path.write_text("1e6 1.0\n2e6 0.5\n")
+    with pytest.raises(bench.BenchError, match="columns"):
+        bench.read_ac(path)
+    path.write_text("")
+    with pytest.raises(bench.BenchError, match="no data"):
+        bench.read_tran(path)
+
+
+def test_nan_fails(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text("0 0.1\n1e-9 nan\n2e-9 0.1\n")
+    with pytest.raises(bench.BenchError, match="NaN"):
+        bench.read_tran(path)
+
+
+def test_sweep_without_the_frequency_fails():
+    freq = np.array([1.1e6, 2e6, 4e6])
+    with pytest.raises(bench.BenchError, match="no point"):
+        bench.gain_at(freq, np.ones(3, dtype=complex), 1e6)
+
+
+def test_flat_response_has_no_corner():
+    freq = np.logspace(6, 8, 41)
+    with pytest.raises(bench.BenchError, match="does not fall"):
+        bench.corner_frequency(freq, np.ones(41, dtype=complex), 1e6)
+
+
+# FITTING
+
+def test_pole_gain_adds_the_pole_loss():
+    assert bench.pole_gain_db(1.0, 30e6, 30e6) == pytest.approx(3.0103, abs=1e-4)
+    assert bench.pole_gain_db(2.0, 1e6, 30e6) == pytest.approx(6.0206 + 0.00482, abs=1e-4)
+
+
+@pytest.mark.parametrize("a3", [1.5, -1.5])
+def test_cubic_from_one_tone(a3):
+    time, vout = synthetic_tone(a3, 0.2)
+    first, third = bench.tone(time, vout, 1e6, 3)
+    assert 2 * abs(first) == pytest.approx(2 * 2.0 * (0.2 - 0.75 * a3 * 0.008), rel=1e-4)
+    ratio = bench.signed_hd3(first, third, 1e6, 1e12)
+    assert bench.cubic_from_hd3(ratio, 0.2) == pytest.approx(a3, rel=0.01)
+
+
+def test_cubic_through_the_pole():
+    time, vout = synthetic_tone(2.0, 0.2, pole_hz=5e6)
+    first, third = bench.tone(time, vout, 1e6, 3)
+    ratio = bench.signed_hd3(first, third, 1e6, 5e6)
+    assert bench.cubic_from_hd3(ratio, 0.2) == pytest.approx(2.0, rel=0.01)
+    # Ignoring the pole turns the third harmonic by 31 degrees and reads a3 low.
+    assert bench.cubic_from_hd3(bench.signed_hd3(first, third, 1e6, 1e12), 0.2) < 1.9
+
+
+def test_intercept_of_two_tones():
+    def ratio(a3, amplitude):
+        return 0.25 * a3 * amplitude ** 2 / (1 - 0.75 * a3 * amplitude ** 2)
+
+    # a3(A) = 1 + 10 A^2
+    amplitudes = [0.1, 0.2]
+    ratios = [ratio(1 + 10 * a ** 2, a) for a in amplitudes]
+    assert bench.cubic_intercept(amplitudes, ratios) == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.cubic_intercept(amplitudes[::-1], ratios[::-1])
+    with pytest.raises(bench.BenchError):
+        bench.cubic_intercept([0.2], [ratios[1]])
+
+
+def test_short_record_fails():
+    time, vout = synthetic_tone(1.0, 0.1, periods=2)
+    with pytest.raises(bench.BenchError, match="periods"):
+        bench.tone(time, vout, 1e6, 3)
+
+
+def test_worst_error_either_order():
+    assert bench.worst_error({0: 1.1, 1: 2.0}, {0: 1.0, 1: 2.2})[:2] == (pytest.approx(0.2), 1)
+    assert bench.worst_error({0: 0.8, 1: 2.1}, {0: 1.0, 1: 2.0})[:2] == (pytest.approx(0.2), 0)
+
+
+def test_worst_error_needs_the_same_codes():
+    with pytest.raises(bench.BenchError):
+        bench.worst_error({0: 1.0, 1: 2.0}, {0: 1.0})
+
+
+def test_parameter_file():
+    text = bench.parameter_file({"gain0_db": 0.25, "a3": -1.5})
+    assert text == ".param fit_gain0_db=0.25\n.param fit_a3=-1.5\n"
+
+
+# MAIN
+
+def test_without_signoff_environment_fails_silently(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)})
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "is not set" in result.stderr

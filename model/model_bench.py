@@ -272,7 +272,8 @@ def simulate(folder, name, deck, done):
         raise BenchError(f"ngspice exited {result.returncode} on {name}.sp, see {log}")
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "failed" in lowered or "aborted" in lowered:
+        if (lowered.startswith("error") or "failed" in lowered or "aborted" in lowered
+                or "timestep too small" in lowered):
             raise BenchError(f"{name}.sp: {line.strip()}")
     if done not in text:
         raise BenchError(f"{name}.sp did not run to its end, see {log}")

@@ -136,6 +136,37 @@ def test_parameter_file():
     assert text == ".param fit_gain0_db=0.25\n.param fit_a3=-1.5\n"
 
 
+# SIMULATION
+
+DIVIDER = """divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+{measure}
+echo {marker}
+.endc
+.end
+"""
+
+
+def test_simulation_that_ends_passes(tmp_path):
+    bench.simulate(tmp_path, "divider", DIVIDER.format(measure="print v(b)", marker="op done"), "op done")
+
+
+def test_failed_measure_fails(tmp_path):
+    deck = DIVIDER.format(measure="meas dc half when v(b)=2", marker="op done")
+    deck = deck.replace("op\n", "dc V1 0 1 0.1\n")
+    with pytest.raises(bench.BenchError):
+        bench.simulate(tmp_path, "divider", deck, "op done")
+
+
+def test_simulation_without_its_end_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="did not run to its end"):
+        bench.simulate(tmp_path, "divider", DIVIDER.format(measure="print v(b)", marker="stopped"), "op done")
+
+
 # MAIN
 
 def test_without_signoff_environment_fails_silently(tmp_path):

@@ -6,6 +6,7 @@ all: netlists layout
 include rtl/decoder.mk
 include xschem/xschem.mk
 include layout/layout.mk
+include rtl/agc.mk
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -1,0 +1,93 @@
+liavga logic: agc_search closed around the amplifier model through an envelope detector
+
+* LEVELS
+* The search aims at 0.4 Vppd out (0.2 V peak, differential) and holds any level within
+* 2.25 dB of it. Input amplitudes are peak differential, one per 60 us segment.
+.param target=0.2 window_db=2.25
+.param level0={target} level1={target*pow(10, -3/20)} level2={target*pow(10, -6/20)}
+.param level3={target*pow(10, -9/20)} level4={target*pow(10, -12/20)}
+.param below={level4*pow(10, -6/20)} above={level0*pow(10, 6/20)} between={target*pow(10, -4.5/20)}
+.param threshold_high={0.63662*target*pow(10, window_db/20)}
+.param threshold_low={0.63662*target*pow(10, -window_db/20)}
+
+* AMPLIFIER MODEL
+.include ../model/liavga_model.spice
+Xdut vdd 0 inp inn outp outn vocm iref g0 g1 g2 liavga_model
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vreference reference 0 {vdd}
+Ireference reference iref {iref}
+Vocm vocm_source 0 {vocm}
+Rocm vocm_source vocm 1k
+Rsourcep sp inp 500
+Rsourcen sn inn 500
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+
+* STEPPED 1 MHZ TONE
+Vlevel level 0 pwl(0 {level2} 60u {level2} 61u {level4} 120u {level4} 121u {below}
++ 180u {below} 181u {between} 240u {between} 241u {level3} 300u {level3} 301u {level1}
++ 360u {level1} 361u {level0} 420u {level0} 421u {above} 480u {above} 481u {between}
++ 540u {between} 541u {level4} 600u {level4} 601u {level2})
+Bsourcep sp 0 V = vicm + 0.5 * V(level) * sin(2 * pi * 1e6 * time)
+Bsourcen sn 0 V = vicm - 0.5 * V(level) * sin(2 * pi * 1e6 * time)
+
+* ENVELOPE DETECTOR
+* Rectified mean (2/pi of the peak) with a 2 us time constant, which settles well inside
+* the 8 us hold-off.
+Brectify rectified 0 V = abs(V(outp) - V(outn))
+Rdetect rectified envelope 2k
+Cdetect envelope 0 1n
+Vhigh high_threshold 0 {threshold_high}
+Vlow low_threshold 0 {threshold_low}
+Adetect [%vd(envelope high_threshold) %vd(low_threshold envelope)] [too_high too_low] comparator
+.model comparator adc_bridge in_low=0 in_high=0
+
+* SEARCH
+* 4 MHz clock, so the default hold-off of 32 cycles lasts 8 us.
+Aclock 0 clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[4meg 4meg]
+Vreset reset_source 0 pwl(0 0 2u 0 2.01u {vdd})
+Areset [reset_source] [rst_n] reset_bridge
+.model reset_bridge adc_bridge in_low=0.5 in_high=0.7
+Asearch [clk rst_n too_high too_low] [code2 code1 code0] search
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/agc/agc_cosim.vvp"]
+
+* CODE PINS
+Acode [code0 code1 code2] [g0_source g1_source g2_source] code_bridge
+.model code_bridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+Rg0 g0_source g0 100
+Rg1 g1_source g1 100
+Rg2 g2_source g2 100
+Bcode code 0 V = (V(g0_source) + 2 * V(g1_source) + 4 * V(g2_source)) / {vdd}
+
+.control
+* A 5 ns step keeps ngspice from rejecting a step that Icarus has already run past,
+* which d_cosim reports as a time reversal.
+save code envelope
+tran 5n 660u 0 5n
+
+* CHECKS
+* The code is read 15 us and 1 us before each segment ends, once the search has had
+* time for four steps.
+set failures = 0
+set segment = 1
+foreach expected 2 4 4 2 3 1 0 0 1 4 2
+  let early = 60e-6 * $segment - 15e-6
+  let late = 60e-6 * $segment - 1e-6
+  meas tran code_early_$segment find v(code) at=$&early
+  meas tran code_late_$segment find v(code) at=$&late
+  if abs(code_early_$segment - $expected) > 0.5
+    let count = $failures + 1
+    set failures = $&count
+  end
+  if abs(code_late_$segment - $expected) > 0.5
+    let count = $failures + 1
+    set failures = $&count
+  end
+  let next = $segment + 1
+  set segment = $&next
+end
+let failures = $failures
+print failures
+.endc
+.end

@@ -43,14 +43,16 @@ Adetect [%vd(envelope high_threshold) %vd(low_threshold envelope)] [too_high too
 .model comparator adc_bridge in_low=0 in_high=0
 
 * SEARCH
-* 4 MHz clock, so the default hold-off of 32 cycles lasts 8 us.
+* 4 MHz clock, so the default hold-off of 32 cycles lasts 8 us. The output delay of d_cosim
+* is 10 ns, not its default of 1 ns: with 1 ns ngspice rejected steps that Icarus had
+* already run past, which d_cosim reports as a time reversal.
 Aclock 0 clk clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[4meg 4meg]
 Vreset reset_source 0 pwl(0 0 2u 0 2.01u {vdd})
 Areset [reset_source] [rst_n] reset_bridge
 .model reset_bridge adc_bridge in_low=0.5 in_high=0.7
 Asearch [clk rst_n too_high too_low] [code2 code1 code0] search
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/agc/agc_cosim.vvp"]
+.model search d_cosim simulation="ivlng" delay=10n sim_args=["$ROOT/build/agc/agc_cosim.vvp"]
 
 * CODE PINS
 Acode [code0 code1 code2] [g0_source g1_source g2_source] code_bridge
@@ -61,8 +63,6 @@ Rg2 g2_source g2 100
 Bcode code 0 V = (V(g0_source) + 2 * V(g1_source) + 4 * V(g2_source)) / {vdd}
 
 .control
-* A 5 ns step keeps ngspice from rejecting a step that Icarus has already run past,
-* which d_cosim reports as a time reversal.
 save code envelope
 tran 5n 660u 0 5n
 

@@ -1,0 +1,90 @@
+# Gain control search
+
+`agc_search` (`rtl/agc_search.sv`) sets the gain code of liavga from two flags of a level
+detector on the output envelope. It moves the code one 3 dB setting per decision, waits a
+hold-off after every step so that the amplifier and the detector settle, and leaves the code
+alone while the level lies between the detector's two thresholds. Its `code` drives G0 to G2,
+and the gain decoder inside liavga turns it into the group enables.
+
+| port | direction | use |
+|---|---|---|
+| `clk` | in | decision clock |
+| `rst_n` | in | reset, active low, asserted asynchronously |
+| `too_high` | in | envelope above the upper threshold |
+| `too_low` | in | envelope below the lower threshold |
+| `code[2:0]` | out | gain code to G2..G0, 0 (0 dB) to 4 (12 dB) |
+
+| parameter | default | use |
+|---|---|---|
+| `HOLD_CYCLES` | 32 | clock cycles after a step in which no decision is taken, at least 1 |
+
+## Operation
+
+Reset sets the code to 0, the lowest gain, so that a strong signal at power-up does not
+overload the receiver. The hold-off counter is loaded at reset too, so the first decision
+waits as long as any later one.
+
+Each flag passes a two-stage synchroniser, because the comparators of the detector switch
+at any time. Once the hold-off has run out, the search steps:
+
+- down by one when only `too_high` is asserted and the code is above 0;
+- up by one when only `too_low` is asserted and the code is below 4;
+- not at all when neither or both flags are asserted.
+
+A step reloads the hold-off, so with a flag held the code moves once every
+`HOLD_CYCLES + 1` cycles. The first step after a flag rises comes two or three cycles later,
+through the synchroniser.
+
+The detector's window must be wider than one step, or the search hunts between two codes.
+We use 2.25 dB either side of the target in the logic bench, which leaves 0.75 dB for gain
+error before a level meant for one code also fits its neighbour. The hold-off must also
+cover the settling of the detector. In the logic bench the clock runs at 4 MHz, so the
+default hold-off lasts 8 us against a detector time constant of 2 us.
+
+The release of `rst_n` must be synchronous to `clk`, since the block has no reset
+synchroniser of its own.
+
+## Verification
+
+| bench | runs | checks |
+|---|---|---|
+| `tests/cases/agc_search_tb.sv` | pytest (`tests/test_agc_search.py`), on the RTL and on yosys's generic gates | reset code, limits at 0 and 4, no step on both flags, exact hold-off, a level in the window holds the code, a flag shorter than the hold-off is ignored, asynchronous reset |
+| `benches/reset.sh` with `benches/reset_tb.sv` | signoff bench `reset`, row `logic_reset` | unknown outputs of the search and the decoder after reset, with the flags unknown during reset, on the RTL and on generic gates |
+| `benches/logic.sp` | signoff bench `logic`, row `logic_bench` | the search in Icarus through d_cosim around the Verilog-A model, closed by a rectifying envelope detector |
+
+The reset bench runs the gate netlist as well, because Icarus takes the false branch of an
+`if` on an unknown, so an unreset register can leave the RTL outputs known.
+
+The logic bench drives a 1 MHz tone through the 1 kOhm differential source and steps its
+level every 60 us. The expected code of each segment follows from the nominal gains:
+
+| segment | input level | expected code | case |
+|---|---|---|---|
+| 1 | target at code 2 | 2 | climb from reset |
+| 2 | target at code 4 | 4 | |
+| 3 | 6 dB below code 4's target | 4 | top limit |
+| 4 | between codes 1 and 2, from above | 2 | window holds |
+| 5 | target at code 3 | 3 | |
+| 6 | target at code 1 | 1 | |
+| 7 | target at code 0 | 0 | |
+| 8 | 6 dB above code 0's target | 0 | bottom limit |
+| 9 | between codes 1 and 2, from below | 1 | window holds |
+| 10 | target at code 4 | 4 | three steps up |
+| 11 | target at code 2 | 2 | two steps down |
+
+The code is read 15 us and 1 us before each segment ends, and every read that differs from
+the expected code counts as one failure.
+
+The planted fault `tests/faults/agc_step_up_without_low.patch` drops `too_low` from the
+step-up decision, so the search climbs whenever the level is not too high. The unit bench
+catches it, and the `[[fault]]` entry holds the logic bench to catching it.
+
+The logic bench includes `model/liavga_model.spice` and needs `build/model/liavga.osdi`
+through `[spice] osdi`, so it runs once the Verilog-A model is in the project.
+
+## Results
+
+| run | source | figure |
+|---|---|---|
+| `signoff sim signoff/liavga.toml reset --corner tt --samples 0` | RTL and generic gates | `unknown_outputs = 0` |
+| `python3 -m pytest -q tests/test_agc_search.py` | RTL and generic gates | 8 passed |

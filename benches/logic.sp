@@ -32,11 +32,13 @@ Bsourcep sp 0 V = vicm + 0.5 * V(level) * sin(2 * pi * 1e6 * time)
 Bsourcen sn 0 V = vicm - 0.5 * V(level) * sin(2 * pi * 1e6 * time)
 
 * ENVELOPE DETECTOR
-* Rectified mean (2/pi of the peak) with a 2 us time constant, which settles well inside
-* the 8 us hold-off.
+* Rectified mean (2/pi of the peak) through two 1 us poles. These settle well inside the
+* 8 us hold-off, and leave little 2 MHz ripple to eat into the window's margin.
 Brectify rectified 0 V = abs(V(outp) - V(outn))
-Rdetect rectified envelope 2k
-Cdetect envelope 0 1n
+Rdetect1 rectified filtered 1k
+Cdetect1 filtered 0 1n
+Rdetect2 filtered envelope 10k
+Cdetect2 envelope 0 100p
 Vhigh high_threshold 0 {threshold_high}
 Vlow low_threshold 0 {threshold_low}
 Adetect [%vd(envelope high_threshold) %vd(low_threshold envelope)] [too_high too_low] comparator

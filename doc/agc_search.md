@@ -39,7 +39,7 @@ The detector's window must be wider than one step, or the search hunts between t
 We use 2.25 dB either side of the target in the logic bench, which leaves 0.75 dB for gain
 error before a level meant for one code also fits its neighbour. The hold-off must also
 cover the settling of the detector. In the logic bench the clock runs at 4 MHz, so the
-default hold-off lasts 8 us against a detector time constant of 2 us.
+default hold-off lasts 8 us against the two 1 us poles of the detector.
 
 The release of `rst_n` must be synchronous to `clk`, since the block has no reset
 synchroniser of its own.

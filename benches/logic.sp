@@ -2,7 +2,9 @@ liavga logic: agc_search closed around the amplifier model through an envelope d
 
 * LEVELS
 * The search aims at 0.4 Vppd out (0.2 V peak, differential) and holds any level within
-* 2.25 dB of it. Input amplitudes are peak differential, one per 60 us segment.
+* 2.25 dB of it. Input amplitudes are peak differential, one per 60 us segment. The level
+* between lies midway between the targets of codes 1 and 2, where both codes are in the
+* window, so the code that it holds depends on the side it was reached from.
 .param target=0.2 window_db=2.25
 .param level0={target} level1={target*pow(10, -3/20)} level2={target*pow(10, -6/20)}
 .param level3={target*pow(10, -9/20)} level4={target*pow(10, -12/20)}

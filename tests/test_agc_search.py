@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SEARCH = ROOT / "rtl" / "agc_search.sv"
 BENCH = ROOT / "tests" / "cases" / "agc_search_tb.sv"
 FAULT = ROOT / "tests" / "faults" / "agc_step_up_without_low.patch"
+CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 LINE = re.compile(r"check (\w+) (pass|FAIL)")
 CHECKS = [
     "reset_code", "window_holds_after_reset", "bottom_limit", "first_step_up",
@@ -50,9 +51,11 @@ def failed_checks(output):
     return failed
 
 
-def synthesise(work, source=SEARCH):
+def synthesise(work, liberty=None):
     gates = work / "agc_search_gates.v"
-    script = f"read_slang -G HOLD_CYCLES=6 {source}; synth -top agc_search; check -assert; write_verilog -noattr {gates}"
+    mapping = f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; opt_clean -purge; " if liberty else ""
+    script = (f"{f'read_liberty -lib {liberty}; ' if liberty else ''}read_slang -G HOLD_CYCLES=6 {SEARCH}; "
+              f"synth -top agc_search -flatten; {mapping}check -assert; write_verilog -noattr {gates}")
     done = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True,
                           env=dict(os.environ, TMPDIR="/tmp"), timeout=120)
     assert done.returncode == 0, done.stderr
@@ -80,6 +83,15 @@ def test_rtl(tmp_path):
 def test_gate_netlist(tmp_path):
     gates = synthesise(tmp_path)
     assert failed_checks(simulate([BENCH, gates], tmp_path, ["GATE_NETLIST"])) == []
+
+
+def test_kit_cell_netlist(tmp_path):
+    liberty = CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert liberty.is_file(), f"missing {liberty}"
+    gates = synthesise(tmp_path, liberty)
+    assert "sg13g2_dfrbpq_1" in gates.read_text()
+    models = [CELLS / "verilog" / "sg13g2_stdcell.v", CELLS / "verilog" / "sg13g2_udp.v"]
+    assert failed_checks(simulate([BENCH, gates, *models], tmp_path, ["GATE_NETLIST"])) == []
 
 
 def test_bench_catches_planted_fault(tmp_path):

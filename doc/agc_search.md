@@ -48,7 +48,7 @@ synchroniser of its own.
 
 | bench | runs | checks |
 |---|---|---|
-| `tests/cases/agc_search_tb.sv` | pytest (`tests/test_agc_search.py`), on the RTL and on yosys's generic gates | reset code, limits at 0 and 4, no step on both flags, exact hold-off, a level in the window holds the code, a flag shorter than the hold-off is ignored, asynchronous reset |
+| `tests/cases/agc_search_tb.sv` | pytest (`tests/test_agc_search.py`), on the RTL, on yosys's generic gates and on kit cells | reset code, limits at 0 and 4, no step on both flags, exact hold-off, a level in the window holds the code, a flag shorter than the hold-off is ignored, asynchronous reset |
 | `benches/reset.sh` with `benches/reset_tb.sv` | signoff bench `reset`, row `logic_reset` | unknown outputs of the search and the decoder after reset, with the flags unknown during reset, on the RTL and on generic gates |
 | `benches/logic.sp` | signoff bench `logic`, row `logic_bench` | the search in Icarus through d_cosim around the Verilog-A model, closed by a rectifying envelope detector |
 
@@ -87,4 +87,4 @@ through `[spice] osdi`, so it runs once the Verilog-A model is in the project.
 | run | source | figure |
 |---|---|---|
 | `signoff sim signoff/liavga.toml reset --corner tt --samples 0` | RTL and generic gates | `unknown_outputs = 0` |
-| `python3 -m pytest -q tests/test_agc_search.py` | RTL and generic gates | 8 passed |
+| `python3 -m pytest -q tests/test_agc_search.py` | RTL, generic gates and kit cells | 9 passed |

@@ -88,3 +88,5 @@ through `[spice] osdi`, so it runs once the Verilog-A model is in the project.
 |---|---|---|
 | `signoff sim signoff/liavga.toml reset --corner tt --samples 0` | RTL and generic gates | `unknown_outputs = 0` |
 | `python3 -m pytest -q tests/test_agc_search.py` | RTL, generic gates and kit cells | 9 passed |
+| `signoff sim signoff/liavga.toml logic --corner tt --samples 0`, merged with the model at 1a9045c | RTL around the Verilog-A model | `failures = 0`, every segment at its expected code |
+| `signoff run signoff/liavga.toml --only faults`, same merge, this fault alone | RTL around the Verilog-A model | fault caught, `failures = 9` |

@@ -7,6 +7,7 @@ include rtl/decoder.mk
 include xschem/xschem.mk
 include layout/layout.mk
 include model/model.mk
+include rtl/agc.mk
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -6,6 +6,7 @@ all: netlists layout
 include rtl/decoder.mk
 include xschem/xschem.mk
 include layout/layout.mk
+include flow/flow.mk
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

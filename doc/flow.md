@@ -1,0 +1,55 @@
+# The logic through the stock OpenROAD flow
+
+The logic is placed and routed as one block, `agc_top` (`rtl/agc_top.sv`), which holds the
+gain control search `agc_search` driving the gain decoder `gain_decoder`. We run it through the
+kit's stock ORFS flow for ihp-sg13g2 with `scripts/flow.sh WORK_DIR` (or `make flow`), which is
+also the `flow` bench of `signoff/liavga.toml`. The script runs the flow to its final GDS, runs
+the platform's minimal KLayout deck on that GDS, and prints three figures from the flow's reports
+(`measure/flow_reports.py`).
+
+| Port | Direction | Function |
+|------|-----------|----------|
+| clk | in | search clock |
+| rst_n | in | asynchronous reset, active low |
+| too_high, too_low | in | comparator decisions |
+| code[2:0] | out | gain code, G0 to G2 of the amplifier |
+| ENB1 to ENB4 | out | active-low group enables from the decoder |
+
+## Constraints
+
+The specification gives no clock for the search, so we constrain it at 10 MHz (100 ns), which is
+ample for a loop that steps once per comparator decision. Inputs and outputs get a 20 ns budget
+with no hold margin, counted from the registers' mean clock arrival once the tree is built
+(`flow/agc_top.sdc`). Every cell and net delay is derated by 5 %, early and late.
+
+The flow times and repairs both Liberty corners in one run:
+
+| Corner | Liberty |
+|--------|---------|
+| slow | sg13g2_stdcell_slow_1p08V_125C |
+| fast | sg13g2_stdcell_fast_1p32V_m40C |
+
+## Settings that differ from the stock design
+
+- The clock tree is limited to 8 sinks a cluster, since Liberty's fanout limit of 8 binds it too.
+- Timing is repaired after the tree in `flow/post_cts.tcl`, once the SDC has been read again on
+  the built tree, instead of in the stock clock tree step.
+- Routing tracks on Metal1 to Metal5 sit on the cells' grid (0.48 um in x, 0.42 um in y), and the
+  global router keeps 30 % of each layer free.
+- Fill uses filler cells only, with no decap cells.
+- A hook after the final report writes the worst setup and hold slack of each corner from the
+  same session, on the extracted parasitics (`6_corner_slack.rpt`). The stock report gives only
+  the worst over all corners.
+
+## Figures
+
+| Figure | Source |
+|--------|--------|
+| violations | detailed routing DRC errors, nets with antenna violations, slew, capacitance and fanout violations at the finish, and KLayout violations |
+| slack_slow_ns | worst of setup and hold slack at the slow corner |
+| slack_fast_ns | worst of setup and hold slack at the fast corner |
+
+The KLayout count leaves out the deck's global density and coverage rules (AFil, GFil, Metal1 to
+Metal5 density and fill coverage, TopMetal1 and TopMetal2 density). They hold for a whole chip
+after its fill, and the block alone cannot meet them. They fail on the block, and each is
+listed in the bench's output as not counted.

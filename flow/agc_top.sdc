@@ -27,3 +27,8 @@ set_input_delay {*}$outside -max 20.0 $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max 20.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
+
+# ASYNCHRONOUS FLAGS
+# The comparator flags change at any time and enter through two-register synchronisers, so
+# they keep their setup bound but have no hold relation to the clock.
+set_false_path -hold -from [get_ports {too_high too_low}]

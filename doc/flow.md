@@ -20,7 +20,9 @@ the platform's minimal KLayout deck on that GDS, and prints three figures from t
 The specification gives no clock for the search, so we constrain it at 10 MHz (100 ns), which is
 ample for a loop that steps once per comparator decision. Inputs and outputs get a 20 ns budget
 with no hold margin, counted from the registers' mean clock arrival once the tree is built
-(`flow/agc_top.sdc`). Every cell and net delay is derated by 5 %, early and late.
+(`flow/agc_top.sdc`). The comparator flags (too_high, too_low) change at any time and enter
+through two-register synchronisers in the search, so they keep the setup bound and have no hold
+check. Every cell and net delay is derated by 5 %, early and late.
 
 The flow times and repairs both Liberty corners in one run:
 
@@ -53,3 +55,18 @@ The KLayout count leaves out the deck's global density and coverage rules (AFil,
 Metal5 density and fill coverage, TopMetal1 and TopMetal2 density). They hold for a whole chip
 after its fill, and the block alone cannot meet them. They fail on the block, and each is
 listed in the bench's output as not counted.
+
+## Results
+
+The run below was made with `signoff sim signoff/liavga.toml flow --corner tt` on the routed
+block, with parasitics extracted by the flow (OpenRCX), and agc_search as first committed
+(52c6ba5). It took 69 s on two cores.
+
+| Figure | Value | Limit |
+|--------|-------|-------|
+| violations | 0 | at most 0 |
+| slack_slow_ns | 0.2441 ns (hold) | at least 0 |
+| slack_fast_ns | 0.0736 ns (hold) | at least 0 |
+
+The block holds 74 cells, 13 of them registers. Setup slack is 78.9 ns at the slow corner and
+79.4 ns at the fast one.

@@ -8,6 +8,7 @@ include xschem/xschem.mk
 include layout/layout.mk
 include model/model.mk
 include rtl/agc.mk
+include flow/flow.mk
 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -43,6 +43,8 @@ pair's own transistor term.
 | `bias_mirror` | xschem | stacked 10 uA reference diode, VBN filter, cascoded PMOS reference, replica and RX branch currents |
 | `gain_decoder` | SystemVerilog, mapped by yosys to kit cells | G[2:0] to active-low thermometer ENB[4:1], codes 5 to 7 clamp to 12 dB |
 | `liavga` | hand-written SPICE (`spice/liavga.spice`) | the top level with estimated wire loads on the bias nets |
+| `liavga_va` | Verilog-A (`model/liavga.va`), compiled by OpenVAF | the behavioural model: gain per code, one pole, an input-referred cubic term |
+| `agc_search` | SystemVerilog (`rtl/agc_search.sv`) | the gain control search from two level flags, with its flow in `flow/` |
 
 The array sheet of `vga_core` is typed out by its script, and signoff's rebuilt check holds
 the committed sheet equal to a fresh run. The other sheets are sources, edited in xschem.
@@ -66,8 +68,9 @@ the lock and the two crossings kept as corners (ss_hot_bcs, ff_cold_wcs):
   cells from their schematics, at commit d8209b3, which differs from the first by the load
   segments (28.25 um) and half a unit more in group 4, fitted on the extracted core.
 
-Each figure is the range over the corners (and samples, where the row has them). Nothing here
-comes from a model yet.
+Each figure is the range over the corners (and samples, where the row has them). The model,
+logic and flow rows come from `signoff sim` runs named in their documents. The datasheet
+(`doc/datasheet.md`) gives every row with its worst corner.
 
 | row | limit | schematic | extracted core | status |
 |---|---|---|---|---|
@@ -93,7 +96,9 @@ comes from a model yet.
 | magic_drc | 0 | | 0 | met |
 | noise_12db (stretch) | 15 nV/rtHz | 10.7 to 14.4 nV/rtHz | 10.8 to 14.5 nV/rtHz | met |
 | psrr_12db (stretch) | 40 dB | 44.8 dB or more (30 samples, tt) | 46.1 dB or more (30 samples, tt) | met |
-| model_gain, logic_*, flow_* | | not built | not built | pending |
+| model_gain | 0.3 dB | | 0.074 dB (model against the extracted core, `doc/model.md`) | met |
+| logic_bench, logic_reset | 0 | | 0 and 0 (`doc/agc_search.md`) | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | 0, 0.244 ns, 0.074 ns (`doc/flow.md`) | met |
 
 The drawn core alone (`signoff run signoff/vga_core.toml`, at commit d8209b3) passes the
 kit's KLayout DRC, netgen LVS and extraction, with 0 errors in Magic's full rules and its
@@ -108,8 +113,9 @@ and the review of the plan in `doc/design_review.rst`.
 ## Running it
 
 The sign-off tool `signoff` is required; it is installed on the project's machines with
-ngspice 45, xschem, yosys, Icarus Verilog, Magic and a Python with the klayout module
-(`$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`.
+ngspice 45, xschem, yosys, Icarus Verilog, Magic, OpenVAF, OpenROAD with its stock flow
+(`$FLOW_HOME`), KLayout and a Python with the klayout module (`$PYTHON_EXE`), and the IHP
+SG13G2 kit under `$PDK_ROOT`.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
@@ -119,7 +125,9 @@ make check       # tests, then signoff on every configuration, then the pending 
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest) and runs `make check`.
 While designing, one bench at one corner is run with
-`signoff sim signoff/liavga.toml ac --corner tt`.
+`signoff sim signoff/liavga.toml ac --corner tt`. Outside CI, `make flow` runs the stock
+flow on the logic, `make model-records` writes the model's compression and two-tone records
+(it needs matplotlib), and `python3 scripts/datasheet_plots.py` draws the datasheet's curves.
 
 `vga_core` is drawn by `layout/vga_core.tcl` (`make layout`), a Magic script that places
 the kit's devices common-centroid, and `layout/extblock.py` adds the resistor layers that

@@ -108,6 +108,10 @@ two-tone records are in `doc/model.md`.
 
 ## Known limits
 
+- flow_violations counts the router's DRC errors, antenna nets, slew, capacitance and fanout
+  violations and every rule of the platform's KLayout deck except its 15 density and fill
+  coverage rules, which hold for a filled chip and which the 110 um logic block alone cannot
+  meet (`doc/flow.md`).
 - The replica unit sits up to 10.6 mV below the pair's source potential at the hot corners, over
   the 5 mV that the design review asked for. It moves the gain of code 4 by about 0.1 dB and is
   listed in `signoff/pending`.

@@ -68,8 +68,9 @@ the lock and the two crossings kept as corners (ss_hot_bcs, ff_cold_wcs):
   cells from their schematics, at commit d8209b3, which differs from the first by the load
   segments (28.25 um) and half a unit more in group 4, fitted on the extracted core.
 
-Each figure is the range over the corners (and samples, where the row has them). The model,
-logic and flow rows come from `signoff sim` runs named in their documents. The datasheet
+Each figure is the range over the corners (and samples, where the row has them). `.ci/run` on
+a clean clone at commit 45d2589 repeated the extracted column with the same figures and added
+the model, logic and flow rows, and both configurations ended in SIGNOFF PASS. The datasheet
 (`doc/datasheet.md`) gives every row with its worst corner.
 
 | row | limit | schematic | extracted core | status |

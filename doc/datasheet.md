@@ -52,12 +52,11 @@ wcs). Two more crossings were run once outside CI (`doc/crossings.md`).
 
 ## Performance
 
-Source "extracted" is the run `signoff run signoff/liavga.toml` at commit d8209b3 with
-`vga_core` extracted from its drawn layout (capacitance only) and the other blocks from their
+Every figure comes from `.ci/run` on a clean clone at commit 45d2589 (2026-12-25), whose
+`signoff run signoff/liavga.toml` ended in SIGNOFF PASS. Source "extracted" means `vga_core`
+extracted from its drawn layout (capacitance only) with the other blocks from their
 schematics. "Model" is the Verilog-A model against those transistors, "logic" an Icarus or
-d_cosim run, "flow" the stock OpenROAD flow; these last three come from
-`signoff sim signoff/liavga.toml BENCH --corner tt` on the commits named in `doc/model.md`,
-`doc/agc_search.md` and `doc/flow.md`.
+d_cosim run, "flow" the stock OpenROAD flow on the logic.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -80,7 +79,7 @@ d_cosim run, "flow" the stock OpenROAD flow; these last three come from
 | offset_sigma | 3 mV | 0.75 mV | tt, 30 samples | extracted |
 | power | 1.2 mW | 0.80 mW | tt | extracted |
 | magic_drc | 0 | 0 | the drawn core | layout |
-| model_gain | 0.3 dB | 0.074 dB | fast_hot_low | model |
+| model_gain | 0.3 dB | 0.074 dB | fast_hot_low | model against extracted |
 | logic_bench | 0 failures | 0 | tt | logic |
 | logic_reset | 0 unknown | 0 | tt | logic |
 | flow_violations | 0 | 0 | | flow |

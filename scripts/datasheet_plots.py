@@ -88,12 +88,12 @@ def plot_gain(curves, path):
         axes.semilogx(freq, gain, linestyle=styles[corner], color=colours[code], linewidth=1,
                       label=corner if code == 0 else None)
     for code in CODES:
-        axes.text(1.2e4, 3 * code + 0.4, f"code {code}", color=colours[code], fontsize=8)
+        axes.text(3e5, 3 * code + 0.5, f"code {code}", color=colours[code], fontsize=8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential gain (dB)")
-    axes.set_ylim(-6, 16)
+    axes.set_ylim(-6, 18)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower left", title="corner", title_fontsize=7)
+    axes.legend(fontsize=7, loc="upper right", ncol=3, title="corner", title_fontsize=7)
     axes.set_title("liavga gain, extracted vga_core (benches/sweep.sp)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)

@@ -7,7 +7,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
+import hd3  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "liavga.osdi"
@@ -20,8 +22,6 @@ CUBIC_CODE = 0                      # code whose tones give a3
 SETTLE = 1e-6
 PERIODS = 2
 MAX_STEP = 5e-9
-SAMPLES_PER_PERIOD = 1024
-MIN_POINTS_PER_PERIOD = 20
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -101,22 +101,11 @@ def pole_gain_db(gain, freq, pole_hz):
 
 
 def window(time, values, freq, periods):
-    """Last whole periods of a record on a uniform grid, with the mean taken out."""
-    length = periods / freq
-    start = time[-1] - length
-    if start < time[0] - 1e-9 / freq:
-        raise BenchError(f"record holds {(time[-1] - time[0]) * freq:.3g} periods, need {periods}")
-
-    first = max(np.searchsorted(time, start, side="right") - 1, 0)
-    if len(time) - first < MIN_POINTS_PER_PERIOD * periods:
-        raise BenchError(f"{len(time) - first} points in the last {periods} periods")
-
-    # Cubic rather than linear, because ngspice shortens its steps with the signal and
-    # linear interpolation between them adds false harmonics.
-    count = SAMPLES_PER_PERIOD * periods
-    grid = start + np.arange(count) * (length / count)
-    uniform = CubicSpline(time[first:], values[first:])(grid)
-    return grid - start, uniform - uniform.mean()
+    """Last whole periods of a record on a uniform grid, as the hd3 bench takes them."""
+    try:
+        return hd3.window(time, values, freq, periods)
+    except hd3.MeasureError as error:
+        raise BenchError(str(error))
 
 
 def phasor(time, values, freq):

@@ -1,6 +1,7 @@
 liavga cmfb: common-mode loop gain with the loop closed, broken at the trim-load gates
 .include loops.inc
 Vjoin_servo vcx_load vcx_drive 0
+Vjoin_drain md_sense md 0
 Vjoin vctrl_load vctrl_drive 0
 Rprobe_drive vcmfb_drive probe_drive 0.001
 Rprobe_load probe_load vcmfb_load 0.001

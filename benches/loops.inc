@@ -1,14 +1,16 @@
-* liavga with its three loops brought out for a loop-gain probe: the nets and wire loads of
-* spice/liavga.spice, with VCMFB split at the trim loads, VCTRL split at the OTA and the
-* gm servo split at its OTA's output. Each loop bench probes one pair and joins the others.
+* liavga with its four loops brought out for a loop-gain probe: the nets and wire loads of
+* spice/liavga.spice, with VCMFB split at the trim loads, VCTRL split at the OTA, the
+* gm servo split at its OTA's output and MD split at the + input of ms_ota. Each loop bench
+* probes one pair and joins the others.
 Xdecoder g0 g1 g2 enb1 enb2 enb3 enb4 vdd 0 gain_decoder
 Xdrivers enb1 enb2 enb3 enb4 gt0 gt1 gt2 gt3 gt4 vctrl_load 0 gate_drivers
-Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg vbt vdd 0 vga_core
-Xsources outp outn s1 s2 vcmfb_load vbt vg vdd 0 vga_sources
+Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg md vbt vdd 0 vga_core
+Xsources outp outn s1 s2 md vcmfb_load vbt vg vdd 0 vga_sources
 Xservo vg vbt vbn vbp na q vcx_load vdd 0 gm_servo
 Xservo_ota q na vcx_drive vbn vdd 0 servo_ota
 Xcmfb vcms vocm vcmfb_drive vbt vg vdd 0 cmfb_amp
 Xota ta tb vctrl_drive vbn vdd 0 replica_ota
+Xms_ota md_sense vocm vg md vbn vdd 0 ms_ota
 Xbias iref vbn vbp ta tb rs vdd 0 bias_mirror
 
 Xwire_vcmfb vcmfb_load 0 cparasitic c=15f
@@ -16,6 +18,7 @@ Xwire_vbn vbn 0 cparasitic c=30f
 Xwire_vbp vbp 0 cparasitic c=20f
 Xwire_vbt vbt 0 cparasitic c=30f
 Xwire_vg vg 0 cparasitic c=10f
+Xwire_md md 0 cparasitic c=10f
 
 * BENCH SIDE
 Vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 liavga replica: replica loop gain with the loop closed, broken at the OTA output
 .include loops.inc
 Vjoin_servo vcx_load vcx_drive 0
+Vjoin_drain md_sense md 0
 Vjoin vcmfb_load vcmfb_drive 0
 Rprobe_drive vctrl_drive probe_drive 0.001
 Rprobe_load probe_load vctrl_load 0.001

@@ -2,6 +2,7 @@ liavga servo: gm servo loop gain with the loop closed, broken at its OTA output
 .include loops.inc
 Vjoin_cmfb vcmfb_load vcmfb_drive 0
 Vjoin_replica vctrl_load vctrl_drive 0
+Vjoin_drain md_sense md 0
 Rprobe_drive vcx_drive probe_drive 0.001
 Rprobe_load probe_load vcx_load 0.001
 .control

@@ -13,7 +13,7 @@ set segment         {w 0.5 l 28}
 set load_segment    {w 0.5 l 28.25}
 set triode          {w 2 l 1}
 set pair_block      {w 7.5 l 0.5 nf 16}     ;# M1 and M2 are two blocks each, drawn ABBA
-set diode_block     {w 7.5 l 0.5 nf 4}      ;# MS
+set copy_block      {w 7.5 l 0.5 nf 4}      ;# MS
 set sink_block      {w 6.4 l 1.25 nf 4}     ;# MSN
 set coupling        73                      ;# CP and CN, square
 set bias_resistor   {w 0.5 l 170}           ;# RBP0, RBP1, RBN0 and RBN1, two in series a side
@@ -33,7 +33,7 @@ foreach count $groups {
 }
 set channels [dict create \
     bottom {VSS GT0 GT1 GT2 GT3 GT4 VCTRL X VCMS TOPA TOPB} \
-    top    [concat {S1 S2} $halves {OUTP OUTN RS VG TOPA TOPB X TA TB VSS}] \
+    top    [concat {S1 S2} $halves {OUTP OUTN RS MD TOPA TOPB X TA TB VSS}] \
     gate   {GP GN VG VBT BP BN}]
 set y_mos 0.0                               ;# lower edge of the triode row
 set y_tie 3.5                               ;# substrate tie under the resistors
@@ -396,7 +396,7 @@ proc block {name x y parameters drain source gate} {
 set y_pair_tie [expr {[track_y top VSS] + 1.5}]
 set y_pair [expr {$y_pair_tie + 1.5}]
 set y_gate_base 0
-foreach parameters [list $diode_block $sink_block $pair_block] {
+foreach parameters [list $copy_block $sink_block $pair_block] {
     place sg13_lv_nmos probe 0 $y_pair [concat $parameters {m 1 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0}]
     lassign [bounds probe] x1 y1 x2 y2
     select cell probe
@@ -411,7 +411,7 @@ foreach device {M1 M2 M2 M1} suffix {a a b b} {
     lassign [block $device$suffix $x $y_pair $pair_block {*}$nets] x1 y1 x2 y2
     set x [expr {$x2 + 2.0}]
 }
-lassign [block MS [expr {$x + 2.0}] $y_pair $diode_block VG RS VG] x1 y1 x2
+lassign [block MS [expr {$x + 2.0}] $y_pair $copy_block MD RS VG] x1 y1 x2
 lassign [block MSN [expr {$x2 + 4.0}] $y_pair $sink_block RS VSS VBT] x1 y1 x2
 set x_pair_end $x2
 
@@ -512,7 +512,7 @@ dict for {net places} $extent {
 # PORTS
 set port_box(VDD) [list metal3 -3.0 [track_y bottom VSS] -2.0 [expr {[track_y bottom VSS] + 1.0}]]
 rect metal3 {*}[lrange $port_box(VDD) 1 end]
-foreach net {INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG VBT VDD VSS} {
+foreach net {INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG MD VBT VDD VSS} {
     lassign $port_box($net) layer x1 y1 x2 y2
     box values $x1 $y1 $x2 $y2
     label $net c $layer

@@ -2,12 +2,13 @@
 .subckt liavga VDD VSS INP INN OUTP OUTN VOCM IREF G0 G1 G2
 Xdecoder G0 G1 G2 ENB1 ENB2 ENB3 ENB4 VDD VSS gain_decoder
 Xdrivers ENB1 ENB2 ENB3 ENB4 GT0 GT1 GT2 GT3 GT4 VCTRL VSS gate_drivers
-Xcore INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG VBT VDD VSS vga_core
-Xsources OUTP OUTN S1 S2 VCMFB VBT VG VDD VSS vga_sources
+Xcore INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG MD VBT VDD VSS vga_core
+Xsources OUTP OUTN S1 S2 MD VCMFB VBT VG VDD VSS vga_sources
 Xservo VG VBT VBN VBP NA Q VCX VDD VSS gm_servo
 Xservo_ota Q NA VCX VBN VDD VSS servo_ota
 Xcmfb VCMS VOCM VCMFB VBT VG VDD VSS cmfb_amp
 Xota TA TB VCTRL VBN VDD VSS replica_ota
+Xms_ota MD VOCM VG MD VBN VDD VSS ms_ota
 Xbias IREF VBN VBP TA TB RS VDD VSS bias_mirror
 
 * WIRE LOADS
@@ -18,4 +19,5 @@ Xwire_vbn VBN VSS cparasitic c=30f
 Xwire_vbp VBP VSS cparasitic c=20f
 Xwire_vbt VBT VSS cparasitic c=30f
 Xwire_vg VG VSS cparasitic c=10f
+Xwire_md MD VSS cparasitic c=10f
 .ends

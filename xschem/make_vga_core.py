@@ -13,7 +13,8 @@ PORTS = (
     ("INP", "ipin"), ("INN", "ipin"), ("OUTP", "opin"), ("OUTN", "opin"), ("VCMS", "opin"),
     ("S1", "iopin"), ("S2", "iopin"), ("GT0", "ipin"), ("GT1", "ipin"), ("GT2", "ipin"),
     ("GT3", "ipin"), ("GT4", "ipin"), ("VCTRL", "ipin"), ("TA", "iopin"), ("TB", "iopin"),
-    ("RS", "iopin"), ("VG", "iopin"), ("VBT", "ipin"), ("VDD", "iopin"), ("VSS", "iopin"),
+    ("RS", "iopin"), ("VG", "iopin"), ("MD", "iopin"), ("VBT", "ipin"), ("VDD", "iopin"),
+    ("VSS", "iopin"),
 )
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"
@@ -241,9 +242,9 @@ def main():
     for index in range(4):
         sheet.standalone(resistor(f"RX{index}", "RS", "X", SEGMENT, note="RX segment"),
                          3500 + PITCH * index, 400)
-    sheet.standalone(nmos("MS", "VG", "VG", "RS", "30u", "0.5u", 4,
-                          note="diode, 4 of the 32 fingers of M1\nsets VG so the pair\n"
-                               "sources sit at RS"), 100, 400)
+    sheet.standalone(nmos("MS", "MD", "VG", "RS", "30u", "0.5u", 4,
+                          note="4 of the 32 fingers of M1, drain held\nat VOCM by ms_ota, which sets VG\n"
+                               "so the pair sources sit at RS"), 100, 400)
     sheet.standalone(nmos("MSN", "RS", "VBT", "VSS", "25.6u", "1.25u", 4,
                           note="sink, 4 of the 32 fingers of M3:\nMS at the pair's density"), 460, 400)
     sheet.standalone(capacitor("CP", "INP", "GP", "73u",

@@ -71,6 +71,7 @@ C {opin.sym} -300 120 0 1 {name=p4 lab=S2}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=VCMFB}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=VBT}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=VG}
+C {opin.sym} -300 360 0 1 {name=p10 lab=MD}
 C {iopin.sym} -300 280 0 1 {name=p8 lab=VDD}
 C {iopin.sym} -300 320 0 1 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=M3
@@ -181,11 +182,12 @@ C {lab_pin.sym} 1460 400 0 0 {name=l42 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1600 400 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 340 0 1 {name=l44 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 1540 460 0 1 {name=l45 sig_type=std_logic lab=LS}
-T {MS feed, an eighth of M5:\nwith MPFT it carries an eighth\nof a tail, which MSN sinks,\nso RX carries ITX alone} 1480 80 0 0 0.25 0.25 {}
+T {MS feed, an eighth of M5:\nwith MPFT it carries an eighth\nof a tail, which MSN sinks,\nso RX carries ITX alone;
+into MS's drain MD} 1480 80 0 0 0.25 0.25 {}
 N 1460 0 1500 0 {lab=VBPT}
 N 1540 0 1600 0 {lab=VDD}
 N 1540 -60 1540 -30 {lab=VDD}
-N 1540 30 1540 60 {lab=VG}
+N 1540 30 1540 60 {lab=MD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 0 0 0 {name=MPF
 l=4u
 w=61u
@@ -197,12 +199,12 @@ spiceprefix=X
 C {lab_pin.sym} 1460 0 0 0 {name=l46 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 1600 0 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 -60 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 60 0 1 {name=l49 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1540 60 0 1 {name=l49 sig_type=std_logic lab=MD}
 T {MS feed, trim part:\none of the 8 units of M5T} 1840 80 0 0 0.25 0.25 {}
 N 1820 0 1860 0 {lab=VCMFB}
 N 1900 0 1960 0 {lab=VDD}
 N 1900 -60 1900 -30 {lab=VDD}
-N 1900 30 1900 60 {lab=VG}
+N 1900 30 1900 60 {lab=MD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MPFT
 l=0.75u
 w=3u
@@ -214,4 +216,4 @@ spiceprefix=X
 C {lab_pin.sym} 1820 0 0 0 {name=l50 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 1960 0 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1900 -60 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1900 60 0 1 {name=l53 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1900 60 0 1 {name=l53 sig_type=std_logic lab=MD}

@@ -1,6 +1,6 @@
 # SCHEMATICS
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-XSCHEM_CELLS := bias_mirror vga_sources cmfb_amp replica_ota servo_ota gate_drivers vga_core
+XSCHEM_CELLS := bias_mirror vga_sources cmfb_amp replica_ota servo_ota ms_ota gate_drivers vga_core
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
 .PHONY: schematics sheets

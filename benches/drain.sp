@@ -1,0 +1,35 @@
+liavga drain: loop that holds MS's drain at VOCM, broken at the + input of ms_ota
+.include loops.inc
+Vjoin_servo vcx_load vcx_drive 0
+Vjoin_cmfb vcmfb_load vcmfb_drive 0
+Vjoin_replica vctrl_load vctrl_drive 0
+Rprobe_drive md probe_drive 0.001
+Rprobe_load probe_load md_sense 0.001
+.control
+set num_threads=1
+op
+
+* DRAIN AND SOURCE OF MS
+let md_mv = (v(md) - v(vocm)) * 1000
+let rs_mv = (v(rs) - (v(s1) + v(s2)) / 2) * 1000
+print md_mv rs_mv
+
+ac dec 40 10 10g
+let tv = -v(probe_drive) / v(probe_load)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 10g
+let into_drive = i(vprobe)
+let ti = into_drive / (1 - into_drive)
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac unity_hz when loop_db=0 fall=1
+meas ac phase_at_unity find loop_phase at=unity_hz
+meas ac dc_gain_db find loop_db at=10
+meas ac dc_phase_deg find loop_phase at=10
+let pm_deg = 180 + phase_at_unity
+let unity_mhz = unity_hz / 1e6
+print pm_deg unity_mhz dc_gain_db
+.endc
+.end

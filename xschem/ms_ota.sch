@@ -1,0 +1,193 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PORTS} -420 -80 0 0 0.5 0.5 {}
+T {TAIL} 0 650 0 0 0.5 0.5 {}
+T {INPUT PAIR} 0 250 0 0 0.5 0.5 {}
+T {LOADS AND MIRRORS} 0 -150 0 0 0.5 0.5 {}
+T {OUTPUT SINK} 800 250 0 0 0.5 0.5 {}
+T {COMPENSATION} 0 1050 0 0 0.5 0.5 {}
+T {INP is the non-inverting input:
+OUT rises with INP} -420 300 0 0 0.3 0.3 {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=INN}
+C {opin.sym} -300 80 0 1 {name=p3 lab=OUT}
+C {iopin.sym} -300 120 0 1 {name=p4 lab=COMP}
+C {ipin.sym} -300 160 0 0 {name=p5 lab=VBN}
+C {iopin.sym} -300 200 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -300 240 0 1 {name=p7 lab=VSS}
+T {tail, one reference unit (10 uA)} 220 880 0 0 0.25 0.25 {}
+N 200 800 240 800 {lab=VBN}
+N 280 800 340 800 {lab=VSS}
+N 280 740 280 770 {lab=TAIL}
+N 280 830 280 860 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MT
+l=1.25u
+w=6.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 200 800 0 0 {name=l1 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 340 800 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 740 0 1 {name=l3 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 280 860 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {input on INP; long and narrow,
+so a low gm keeps the crossover
+below the mirror poles} 40 480 0 0 0.25 0.25 {}
+N 20 400 60 400 {lab=INP}
+N 100 400 160 400 {lab=VSS}
+N 100 340 100 370 {lab=PA}
+N 100 430 100 460 {lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=MP
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 400 0 0 {name=l5 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 160 400 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 340 0 1 {name=l7 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 100 460 0 1 {name=l8 sig_type=std_logic lab=TAIL}
+T {input on INN, matched to MP} 400 480 0 0 0.25 0.25 {}
+N 380 400 420 400 {lab=INN}
+N 460 400 520 400 {lab=VSS}
+N 460 340 460 370 {lab=PB}
+N 460 430 460 460 {lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 400 0 0 {name=MN
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 400 0 0 {name=l9 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 520 400 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 340 0 1 {name=l11 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 460 460 0 1 {name=l12 sig_type=std_logic lab=TAIL}
+T {diode load; wide for a low VSG,
+so MP keeps its Vds at -40 C} 40 80 0 0 0.25 0.25 {}
+N 20 0 60 0 {lab=PA}
+N 100 0 160 0 {lab=VDD}
+N 100 -60 100 -30 {lab=VDD}
+N 100 30 100 60 {lab=PA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=PA
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 0 0 0 {name=l13 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 160 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 -60 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 60 0 1 {name=l16 sig_type=std_logic lab=PA}
+T {diode load, matched to PA} 400 80 0 0 0.25 0.25 {}
+N 380 0 420 0 {lab=PB}
+N 460 0 520 0 {lab=VDD}
+N 460 -60 460 -30 {lab=VDD}
+N 460 30 460 60 {lab=PB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=PB
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 0 0 0 {name=l17 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 520 0 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 -60 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 60 0 1 {name=l20 sig_type=std_logic lab=PB}
+T {sources into OUT, copy of PA} 760 80 0 0 0.25 0.25 {}
+N 740 0 780 0 {lab=PA}
+N 820 0 880 0 {lab=VDD}
+N 820 -60 820 -30 {lab=VDD}
+N 820 30 820 60 {lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=PAO
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 0 0 0 {name=l21 sig_type=std_logic lab=PA}
+C {lab_pin.sym} 880 0 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -60 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 60 0 1 {name=l24 sig_type=std_logic lab=OUT}
+T {copy of PB into the sink diode} 1120 80 0 0 0.25 0.25 {}
+N 1100 0 1140 0 {lab=PB}
+N 1180 0 1240 0 {lab=VDD}
+N 1180 -60 1180 -30 {lab=VDD}
+N 1180 30 1180 60 {lab=ND}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 0 0 0 {name=PBO
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 0 0 0 {name=l25 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1240 0 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 -60 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 60 0 1 {name=l28 sig_type=std_logic lab=ND}
+T {sink diode} 760 480 0 0 0.25 0.25 {}
+N 740 400 780 400 {lab=ND}
+N 820 400 880 400 {lab=VSS}
+N 820 340 820 370 {lab=ND}
+N 820 430 820 460 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=ND
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 400 0 0 {name=l29 sig_type=std_logic lab=ND}
+C {lab_pin.sym} 880 400 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 340 0 1 {name=l31 sig_type=std_logic lab=ND}
+C {lab_pin.sym} 820 460 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {sinks from OUT, copy of ND;
+OUT swings down to 0.45 V
+with no input device under it} 1120 480 0 0 0.25 0.25 {}
+N 1100 400 1140 400 {lab=ND}
+N 1180 400 1240 400 {lab=VSS}
+N 1180 340 1180 370 {lab=OUT}
+N 1180 430 1180 460 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 400 0 0 {name=NDO
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 400 0 0 {name=l33 sig_type=std_logic lab=ND}
+C {lab_pin.sym} 1240 400 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 340 0 1 {name=l35 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1180 460 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {about 5.4 pF across MS (OUT to COMP = MD),
+the Miller capacitor of the loop
+that holds MD at VOCM} 40 1280 0 0 0.25 0.25 {}
+N 100 1140 100 1170 {lab=OUT}
+N 100 1230 100 1260 {lab=COMP}
+C {sg13g2_pr/cap_cmim.sym} 100 1200 0 0 {name=C
+model=cap_cmim
+w=60u
+l=60u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 100 1140 0 1 {name=l37 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 100 1260 0 1 {name=l38 sig_type=std_logic lab=COMP}

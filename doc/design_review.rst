@@ -3,8 +3,10 @@ Design review
 
 Findings R1 to R12 were raised against the plan before design work began. Findings N1 to
 N4 came up while building the first circuit, and S1 and S2 from a second reading of the
-plan. V1 to V10 come from a review of the first transistor circuit at nine corners, and G1
-to G10 from a review of the gm servo's plan, which changed the architecture.
+plan. V1 to V10 come from a review of the first transistor circuit at nine corners, G1
+to G10 from a review of the gm servo's plan, which changed the architecture. D1 is the
+case that led to the loop that holds MS's drain at VOCM, which changed it again, and D2 to
+D7 come from a review of that loop's plan.
 
 "Now" quotes the schematic sign-off run ``signoff run signoff/liavga.toml`` over the five
 corners of the lock and the two crossings kept as corners (ss_hot_bcs, ff_cold_wcs), unless
@@ -26,17 +28,18 @@ it names another run. The README gives the same rows with the core extracted.
      - Blocks the gain rows
      - Both replica branches return to X, held dV/2 below RS by RX (twelve unit segments),
        with the lift resistors above.
-     - ``replica`` prints ``midpoint_mv``; ``ac``
-     - Midpoint -4.7 mV at tt, +0.1 mV at slow_cold, but -10.6 mV at fast_hot and
-       -8.9 mV at fast_hot_low (open, see pending and V6).
+     - ``replica`` prints ``midpoint_mv``, row replica_midpoint; ``ac``
+     - Midpoint -4.28 to +1.98 mV over the seven corners, extracted core (``signoff sim``,
+       replica bench, after D1).
    * - R2
      - MS mis-biased and rectifying the input tone, 1 to 3.5 dB of gain error.
      - Blocks the gain rows
-     - Superseded by N2: MS is a diode of 4 of M1's 32 fingers that sets the gate bias
-       VG and sees no signal. A load copy feeds it and a tail copy (MSN) sinks it.
-     - ``replica`` prints ``rs_mv``
-     - RS -1.9 mV from V_S at tt, +2.3 mV at slow_cold and -8.0 mV at fast_hot, from
-       MS's smaller Vds (open, see pending).
+     - Superseded by N2 and D1: MS is 4 of M1's 32 fingers and sees no signal. A load
+       copy feeds it, a tail copy (MSN) sinks it, and ms_ota holds its drain at VOCM by
+       setting the gate bias VG.
+     - ``replica`` prints ``rs_mv``, row replica_rs
+     - RS -0.53 to +1.22 mV from V_S over the seven corners, extracted core
+       (``signoff sim``, replica bench).
    * - R3
      - CMFB mirror pole below crossover, 10 to 30 degrees.
      - Blocks pm_cmfb
@@ -196,7 +199,7 @@ it names another run. The README gives the same rows with the core extracted.
      - Eats the gain margin at slow_cold
      - RX fed by a fixed 45 uA, MS fed by a load copy and sunk by a tail copy.
      - ``replica`` prints ``midpoint_mv`` and ``rs_mv``
-     - -10.6 to +0.1 mV. The rest is MS's drain voltage (pending replica_centring).
+     - Closed by D1: midpoint -4.28 to +1.98 mV, RS -0.53 to +1.22 mV.
    * - V7
      - hd3 was read at 0.346 Vppd where the gain was low.
      - Eats hd3 margin
@@ -286,3 +289,66 @@ it names another run. The README gives the same rows with the core extracted.
        reference interleaved.
      - ``signoff run signoff/vga_core.toml``
      - See the README for the drawn core.
+   * - D1
+     - MS was a diode, so its Vds was its VGS (0.25 V hot, 0.44 V cold) against M1's
+       0.36 V. DIBL put RS -8.0 mV from V_S at fast_hot and the replica midpoint
+       -10.6 mV.
+     - Blocks R1 and R2
+     - MS's drain is its own node MD, held at VOCM by ms_ota (a symmetrical OTA) that
+       drives VG, with 5.4 pF from VG to MD as the Miller capacitor.
+     - ``replica``, ``drain``; rows replica_midpoint, replica_rs, pm_drain
+     - As R1 and R2. MD -0.6 to +10.2 mV from VOCM.
+   * - D2
+     - VG low at power-up keeps MLS off, so VBPT and the MS feed carry no current, and
+       the OTA sinking VG could hold the core off (seen in the reviewer's own reduced
+       circuit, not in ours).
+     - Blocks startup
+     - None added. MD rises with the supply while MS is still off, so the OTA lifts VG.
+       At 2 us on the ramp MD and VG sit within 7 mV of each other at slow_cold.
+     - ``startup``; outside CI, the same bench with a 100 us ramp and with VOCM ramping
+       with the supply, at tt, slow_cold, slow_cold_high, ff_cold_wcs and fast_hot_low
+       (schematic)
+     - Every run settled, 10 to 54 us after the supply reached 90 %.
+   * - D3
+     - VG to MLS, VBPT and MPF is a path into MD of the opposite sign to MS, which could
+       take phase margin away if the bench held VBPT.
+     - Eats pm_drain
+     - The loop is broken at the OTA's + input only, so that path is inside the measured
+       loop gain.
+     - ``drain``, row pm_drain at codes 0 and 4
+     - 62.1 to 75.9 degrees over the seven corners (CI run at 6f189d7), 67.2 and 73.2 at
+       ss_cold_bcs and ff_hot_wcs (``doc/crossings.md``).
+   * - D4
+     - VG now has a loop of its own, and the CMFB tail cascode, the gm servo's master pair
+       and MLS take their gate from it.
+     - Blocks pm_cmfb, pm_replica, pm_servo until run
+     - The three loop benches join the new loop and were rerun at every corner and code.
+     - ``cmfb``, ``replica``, ``servo``
+     - pm_cmfb 55.5, pm_replica 57.9 and pm_servo 54.4 degrees or more (clean-clone CI
+       run at 6f189d7, extracted core).
+   * - D5
+     - The OTA's 2u/4u pair leaves its tail about 0.15 V at ss, -40 C, 1.08 V, so the tail
+       carries about 8.5 of its 10 uA and the OTA's gm spreads about 2 to 1 over the
+       corners.
+     - Eats margin
+     - None. The spread is inside the loop's margin, and a wider pair would need about
+       1.8 times the 5.4 pF.
+     - ``drain``
+     - As D3.
+   * - D6
+     - Each uA left on VG by the gm servo (XPX against XNX) moves MD by 1/gm of the OTA,
+       20 to 40 mV, and about 1 to 2 mV of RS.
+     - Eats the replica_rs margin
+     - The OTA has a 10 uA tail (a 2.5 uA tail could not absorb the servo's imbalance).
+       The replica bench's mismatch samples include XPX, XNX and the OTA.
+     - ``replica`` rows replica_rs and replica_split_mismatch
+     - RS within 1.9 mV at every corner and crossing run.
+   * - D7
+     - The plan given to the review left out MPFT, so the MS to M1 current ratio, which
+       moves RS by 0.5 to 0.7 mV per percent, could not be checked.
+     - Inconsistency
+     - MPF (an eighth of the fixed load) and MPFT (one of the eight trim units, on VCMFB)
+       are as before the change, and MSN sinks an eighth of a tail.
+     - ``replica`` prints ``rs_mv``
+     - MS's feed and MSN's sink agree within 1.5 % at slow_cold and fast_hot (schematic
+       operating point), and RS is as R2.

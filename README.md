@@ -26,7 +26,7 @@ pair's own transistor term.
         M3 tail (VBT)  gate_drivers (supply VCTRL) ◄── ENB[4:1] ◄── gain_decoder ◄── G[2:0]
                                ▲
        VCTRL ◄── replica_ota ◄── TA, TB (replica units against RREF, centred on RS)
-       MS (diode, 4 of M1's 32 fingers, fed by a load copy, sunk by MSN) sets VG
+       VG ◄── ms_ota ◄── MD, VOCM (MS, 4 of M1's 32 fingers, with its drain MD held at VOCM)
        VBT ◄── servo_ota ◄── gm_servo (master pair against an rppd step): gm of M1 times R fixed
        IREF 10 uA ──► bias_mirror ──► VBN, VBP, replica and RX branch currents
 ```
@@ -38,6 +38,7 @@ pair's own transistor term.
 | `cmfb_amp` | xschem | NMOS pair comparing VCMS with VOCM, diode on the VOCM side driving the trim loads |
 | `replica_ota` | xschem | five-transistor OTA, TA on the diode side, 20 pF on VCTRL |
 | `gm_servo` | hand-written SPICE (`spice/gm_servo.spice`) | master pair at an eighth of M1 with an rppd step at its gates, comparison current, tail bias VBT |
+| `ms_ota` | xschem | symmetrical OTA that holds MS's drain MD at VOCM by driving VG, 5.4 pF from VG to MD |
 | `servo_ota` | xschem | five-transistor OTA of the gm servo, 4 pF on its output VCX (the servo adds 8 pF to VDD) |
 | `gate_drivers` | xschem | inverters supplied from VCTRL; GT0's input tied low |
 | `bias_mirror` | xschem | stacked 10 uA reference diode, VBN filter, cascoded PMOS reference, replica and RX branch currents |
@@ -60,48 +61,46 @@ the committed sheet equal to a fresh run. The other sheets are sources, edited i
 
 ## Results
 
-Two runs of `signoff run signoff/liavga.toml` on 2026-12-25, each over the five corners of
-the lock and the two crossings kept as corners (ss_hot_bcs, ff_cold_wcs):
+Every figure below comes from `.ci/run` on a clean clone at commit 6f189d7 (2026-12-25), whose
+`signoff run signoff/liavga.toml` covers the five corners of the lock and the two crossings
+kept as corners (ss_hot_bcs, ff_cold_wcs). `vga_core` is extracted from its drawn layout
+(capacitance only) and the other cells come from their schematics. Each figure is the range
+over the corners (and samples, where the row has them). The datasheet (`doc/datasheet.md`)
+gives every row with its worst corner, and earlier runs on the schematic alone are quoted in
+`doc/design_review.rst` and `doc/crossings.md`.
 
-- schematic: every cell from its schematic, at commit d780e21;
-- extracted: `vga_core` extracted from its drawn layout (capacitance only) and the other
-  cells from their schematics, at commit d8209b3, which differs from the first by the load
-  segments (28.25 um) and half a unit more in group 4, fitted on the extracted core.
-
-Each figure is the range over the corners (and samples, where the row has them). `.ci/run` on
-a clean clone at commit 45d2589 repeated the extracted column with the same figures and added
-the model, logic and flow rows, and both configurations ended in SIGNOFF PASS. The datasheet
-(`doc/datasheet.md`) gives every row with its worst corner.
-
-| row | limit | schematic | extracted core | status |
+| row | limit | figure | source | status |
 |---|---|---|---|---|
-| function_tt, function | 5 codes | 5 at every corner | 5 at every corner | met |
-| startup | 100 us | 17.1 to 54.3 us | 17.4 to 54.9 us | met |
-| gain_0db | -1 to 1 dB | -0.33 to 0.13 dB | -0.29 to 0.18 dB | met |
-| gain_3db | 2 to 4 dB | 2.67 to 3.28 dB | 2.69 to 3.35 dB | met |
-| gain_6db | 5 to 7 dB | 5.50 to 6.32 dB | 5.49 to 6.37 dB | met |
-| gain_9db | 8 to 10 dB | 8.46 to 9.54 dB | 8.42 to 9.55 dB | met |
-| gain_12db | 11 to 13 dB | 11.25 to 12.65 dB | 11.20 to 12.67 dB | met |
-| step_0_3 .. step_9_12 | 2.6 to 3.4 dB | 2.80 to 3.24 dB | 2.80 to 3.23 dB | met |
-| bandwidth_12db | 20 MHz | 28.0 MHz or more | 26.4 MHz or more | met |
-| hd3_0db | -40 dBc | -59.6 dBc or less | -59.9 dBc or less | met |
-| hd3_12db | -40 dBc | -57.1 dBc or less | -57.1 dBc or less | met |
-| pm_cmfb | 50 deg | 55.1 deg or more | 55.5 deg or more | met |
-| pm_replica | 50 deg | 58.9 deg or more | 57.9 deg or more | met |
-| pm_servo (own row) | 50 deg | 54.8 deg or more | 54.8 deg or more | met |
-| offset_sigma | 3 mV | 0.82 mV (30 samples, tt) | 0.75 mV (30 samples, tt) | met |
-| power | 1.2 mW | 0.80 mW (tt) | 0.80 mW (tt) | met |
-| gain_0db_mismatch (own row) | -1 to 1 dB | -0.48 to 0.40 dB (60 samples) | -0.33 to 0.50 dB (60 samples) | met |
-| gain_12db_mismatch (own row) | 11 to 13 dB | 11.55 to 12.55 dB (60 samples) | 11.53 to 12.59 dB (60 samples) | met |
-| replica_split_mismatch (own row) | -2 to 2 % | -1.88 to 1.37 % (60 samples) | -1.78 to 1.40 % (60 samples) | met |
-| magic_drc | 0 | | 0 | met |
-| noise_12db (stretch) | 15 nV/rtHz | 10.7 to 14.4 nV/rtHz | 10.8 to 14.5 nV/rtHz | met |
-| psrr_12db (stretch) | 40 dB | 44.8 dB or more (30 samples, tt) | 46.1 dB or more (30 samples, tt) | met |
-| model_gain | 0.3 dB | | 0.074 dB (model against the extracted core, `doc/model.md`) | met |
-| logic_bench, logic_reset | 0 | | 0 and 0 (`doc/agc_search.md`) | met |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | 0, 0.244 ns, 0.074 ns (`doc/flow.md`) | met |
+| function_tt, function | 5 codes | 5 at every corner | extracted | met |
+| startup | 100 us | 17.6 to 55.1 us | extracted | met |
+| gain_0db | -1 to 1 dB | -0.20 to 0.33 dB | extracted | met |
+| gain_3db | 2 to 4 dB | 2.77 to 3.38 dB | extracted | met |
+| gain_6db | 5 to 7 dB | 5.58 to 6.40 dB | extracted | met |
+| gain_9db | 8 to 10 dB | 8.49 to 9.59 dB | extracted | met |
+| gain_12db | 11 to 13 dB | 11.27 to 12.70 dB | extracted | met |
+| step_0_3 .. step_9_12 | 2.6 to 3.4 dB | 2.79 to 3.22 dB | extracted | met |
+| bandwidth_12db | 20 MHz | 26.4 MHz or more | extracted | met |
+| hd3_0db | -40 dBc | -58.4 dBc or less | extracted | met |
+| hd3_12db | -40 dBc | -57.3 dBc or less | extracted | met |
+| pm_cmfb | 50 deg | 55.5 deg or more | extracted | met |
+| pm_replica | 50 deg | 57.9 deg or more | extracted | met |
+| pm_servo (own row) | 50 deg | 54.4 deg or more | extracted | met |
+| pm_drain (own row) | 50 deg | 62.1 deg or more | extracted | met |
+| replica_midpoint (own row) | -5 to 5 mV | -4.28 to 1.98 mV | extracted | met |
+| replica_rs (own row) | -3 to 3 mV | -0.53 to 1.22 mV | extracted | met |
+| offset_sigma | 3 mV | 0.75 mV (30 samples, tt) | extracted | met |
+| power | 1.2 mW | 0.82 mW (tt) | extracted | met |
+| gain_0db_mismatch (own row) | -1 to 1 dB | -0.38 to 0.57 dB (60 samples) | extracted | met |
+| gain_12db_mismatch (own row) | 11 to 13 dB | 11.68 to 12.49 dB (60 samples) | extracted | met |
+| replica_split_mismatch (own row) | -2 to 2 % | -1.84 to 1.44 % (60 samples) | extracted | met |
+| magic_drc | 0 | 0 | layout | met |
+| noise_12db (stretch) | 15 nV/rtHz | 10.8 to 14.3 nV/rtHz | extracted | met |
+| psrr_12db (stretch) | 40 dB | 46.3 dB or more (30 samples, tt) | extracted | met |
+| model_gain | 0.3 dB | 0.069 dB (`doc/model.md`) | model against extracted | met |
+| logic_bench, logic_reset | 0 | 0 and 0 (`doc/agc_search.md`) | logic | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.244 ns, 0.074 ns (`doc/flow.md`) | flow | met |
 
-The drawn core alone (`signoff run signoff/vga_core.toml`, at commit d8209b3) passes the
+The drawn core alone (`signoff run signoff/vga_core.toml`, in the same CI run) passes the
 kit's KLayout DRC, netgen LVS and extraction, with 0 errors in Magic's full rules and its
 unit_ratio row (the S1 to S2 resistance of each code against the replica's unit) met at the
 five corners. The crossings that are not corners were run once outside CI
@@ -153,5 +152,8 @@ script of its own for them.
   CMFB tail and MS's current follow the tails.
 - MS takes its current from a copy of an eighth of a load in `vga_sources` and returns it
   through MSN, a copy of an eighth of a tail, so RX carries only the fixed RX branch current.
+- MS is not a diode. `ms_ota` holds its drain at VOCM and sets VG, so MS works at M1's drain
+  voltage as well as its current density, and RS stays within 1.3 mV of V_S at every corner
+  (`doc/notes/ms-drain-voltage.md`, `doc/design_review.rst` D1).
 - The replica branches run at 15 uA for a 0.35 V replica drop (two units, two reference
   strings), so the replica OTA's systematic offset is a smaller part of R_U (V3).

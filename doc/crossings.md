@@ -64,3 +64,29 @@ and from a second run of the same benches for the other two.
 
 Every row is met at the four crossings. The tightest margins are code 4 at ss_hot_bcs (0.25 dB
 above 11 dB) and the hd3 of code 0 at ff_hot_wcs, where the pair's Vds margin is smallest.
+
+## After the MS drain loop
+
+MS's drain is now held at VOCM by `ms_ota` (`doc/notes/ms-drain-voltage.md`), so the two
+crossings outside CI were run again with `signoff sim benches/crossings.toml` at commit
+6f189d7, with the core extracted, for `ac`, `hd3`, `cmfb`, `replica`, `servo`, `startup` and
+the new `drain` bench.
+
+| figure | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|
+| gain, code 0 (dB) | -0.22 | 0.06 |
+| gain, code 4 (dB) | 12.21 | 11.65 |
+| pm_cmfb, worst code (deg) | 61.1 | 64.4 |
+| pm_replica, worst code (deg) | 76.6 | 85.6 |
+| replica split, worst code (% of the drop) | 0.87 | 0.51 |
+| replica midpoint, worst code (mV) | -1.51 | 1.91 |
+| RS against V_S (mV) | -0.53 | 1.88 |
+| MD against VOCM (mV) | -7.6 | 23.5 |
+| pm_drain (deg) | 67.2 | 73.2 |
+| pm_servo (deg) | 71.8 | 81.5 |
+| startup (us) | 26.9 | 36.2 |
+| output CM error after startup (mV) | -3.9 | 0.1 |
+| hd3, code 0 / code 4 (dBc) | -73.5 / -65.3 | -52.3 / -55.4 |
+
+Every row is met at both. At ff_hot_wcs ms_ota has its lowest gain (1.08 V, 125 C), so MD sits
+23.5 mV above VOCM, which costs RS 1.9 mV of its 3 mV.

@@ -8,7 +8,8 @@ The gain is a ratio of rppd resistors. An NMOS pair with split tails is degenera
 units between its sources, each unit an rppd segment, an sg13_lv_nmos device in deep triode and
 another segment. A replica loop servos the triode gate voltage until a replica unit equals an rppd
 reference, and a gm servo holds the pair's gm times an rppd segment, so the transistor term of the
-gain follows the resistors too. A CMFB loop holds the output common mode at VOCM. An optional
+gain follows the resistors too. The replica is centred on a copy of the pair's source potential,
+made by a copy of the pair whose drain a small OTA holds at VOCM. A CMFB loop holds the output common mode at VOCM. An optional
 automatic gain control search (`agc_search`) steps the code from two level flags.
 
 ## Pins
@@ -52,7 +53,7 @@ wcs). Two more crossings were run once outside CI (`doc/crossings.md`).
 
 ## Performance
 
-Every figure comes from `.ci/run` on a clean clone at commit 45d2589 (2026-12-25), whose
+Every figure comes from `.ci/run` on a clean clone at commit 6f189d7 (2026-12-25), whose
 `signoff run signoff/liavga.toml` ended in SIGNOFF PASS. Source "extracted" means `vga_core`
 extracted from its drawn layout (capacitance only) with the other blocks from their
 schematics. "Model" is the Verilog-A model against those transistors, "logic" an Icarus or
@@ -61,37 +62,45 @@ d_cosim run, "flow" the stock OpenROAD flow on the logic.
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | function | 5 codes | 5 | every corner | extracted |
-| startup | 100 us | 54.9 us | slow_cold | extracted |
-| gain_0db | -1 to 1 dB | -0.29 dB | ss_hot_bcs | extracted |
-| gain_3db | 2 to 4 dB | 3.35 dB | ff_cold_wcs | extracted |
-| gain_6db | 5 to 7 dB | 5.49 dB | ss_hot_bcs | extracted |
-| gain_9db | 8 to 10 dB | 8.42 dB | ss_hot_bcs | extracted |
-| gain_12db | 11 to 13 dB | 11.20 dB | ss_hot_bcs | extracted |
-| step_0_3 | 2.6 to 3.4 dB | 3.23 dB | slow_cold | extracted |
-| step_3_6 | 2.6 to 3.4 dB | 2.81 dB | fast_hot | extracted |
+| startup | 100 us | 55.1 us | slow_cold | extracted |
+| gain_0db | -1 to 1 dB | 0.33 dB | fast_hot | extracted |
+| gain_3db | 2 to 4 dB | 3.38 dB | ff_cold_wcs | extracted |
+| gain_6db | 5 to 7 dB | 5.58 dB | ss_hot_bcs | extracted |
+| gain_9db | 8 to 10 dB | 9.59 dB | ff_cold_wcs | extracted |
+| gain_12db | 11 to 13 dB | 11.27 dB | ss_hot_bcs | extracted |
+| step_0_3 | 2.6 to 3.4 dB | 3.22 dB | slow_cold | extracted |
+| step_3_6 | 2.6 to 3.4 dB | 2.80 dB | fast_hot | extracted |
 | step_6_9 | 2.6 to 3.4 dB | 3.19 dB | ff_cold_wcs | extracted |
-| step_9_12 | 2.6 to 3.4 dB | 2.80 dB | ss_hot_bcs | extracted |
+| step_9_12 | 2.6 to 3.4 dB | 2.79 dB | ss_hot_bcs | extracted |
 | bandwidth_12db | 20 MHz | 26.4 MHz | slow_cold_high | extracted |
-| hd3_0db | -40 dBc | -59.9 dBc | ff_cold_wcs | extracted |
-| hd3_12db | -40 dBc | -57.1 dBc | fast_hot_low | extracted |
+| hd3_0db | -40 dBc | -58.4 dBc | fast_hot | extracted |
+| hd3_12db | -40 dBc | -57.3 dBc | fast_hot_low | extracted |
 | pm_cmfb | 50 deg | 55.5 deg | ff_cold_wcs, code 0 | extracted |
 | pm_replica | 50 deg | 57.9 deg | ff_cold_wcs, code 0 | extracted |
 | offset_sigma | 3 mV | 0.75 mV | tt, 30 samples | extracted |
-| power | 1.2 mW | 0.80 mW | tt | extracted |
+| power | 1.2 mW | 0.82 mW | tt | extracted |
 | magic_drc | 0 | 0 | the drawn core | layout |
-| model_gain | 0.3 dB | 0.074 dB | fast_hot_low | model against extracted |
+| model_gain | 0.3 dB | 0.069 dB | fast_hot_low | model against extracted |
 | logic_bench | 0 failures | 0 | tt | logic |
 | logic_reset | 0 unknown | 0 | tt | logic |
 | flow_violations | 0 | 0 | | flow |
 | flow_slack_slow | 0 ns | 0.244 ns | slow Liberty | flow |
 | flow_slack_fast | 0 ns | 0.074 ns | fast Liberty | flow |
-| noise_12db (stretch) | 15 nV/rtHz | 14.5 nV/rtHz | fast_hot_low | extracted |
-| psrr_12db (stretch) | 40 dB | 46.1 dB | tt, 30 samples | extracted |
+| noise_12db (stretch) | 15 nV/rtHz | 14.3 nV/rtHz | fast_hot_low | extracted |
+| psrr_12db (stretch) | 40 dB | 46.3 dB | tt, 30 samples | extracted |
 
-The project's own rows hold the loops and the mismatch beyond the specification: pm_servo
-54.8 deg (ff_cold_wcs), the gain of codes 0 and 4 over 60 mismatch samples at slow_cold and
-fast_hot (-0.33 to 0.50 dB and 11.53 to 12.59 dB), and the replica OTA's split over the same
-samples (-1.78 to 1.40 % of the replica drop), all extracted.
+The project's own rows hold the loops, the replica's centring and the mismatch beyond the
+specification, all extracted in the same run.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| pm_servo | 50 deg | 54.4 deg | ff_cold_wcs, code 4 |
+| pm_drain | 50 deg | 62.1 deg | ff_cold_wcs, code 4 |
+| replica_midpoint | -5 to 5 mV | -4.28 mV | ff_cold_wcs, code 0 |
+| replica_rs | -3 to 3 mV | 1.22 mV | fast_hot_low |
+| gain_0db_mismatch | -1 to 1 dB | 0.57 dB | fast_hot, 60 samples at slow_cold and fast_hot |
+| gain_12db_mismatch | 11 to 13 dB | 12.49 dB | slow_cold, 60 samples |
+| replica_split_mismatch | -2 to 2 % | -1.84 % | fast_hot, 60 samples |
 
 ## Curves
 
@@ -100,7 +109,7 @@ samples (-1.78 to 1.40 % of the replica drop), all extracted.
 ![HD3 against output amplitude at tt](plots/hd3_vs_amplitude.png)
 
 Both are drawn by `scripts/datasheet_plots.py` from `benches/sweep.sp` and `benches/hd3sweep.sp`,
-run through `signoff sim benches/plots.toml` with the core extracted. The model's compression and
+run through `signoff sim benches/plots.toml` with the core extracted, at commit 6f189d7. The model's compression and
 two-tone records are in `doc/model.md`.
 
 ![vga_core as drawn](vga_core_layout.png)
@@ -111,8 +120,8 @@ two-tone records are in `doc/model.md`.
   violations and every rule of the platform's KLayout deck except its 15 density and fill
   coverage rules, which hold for a filled chip and which the 110 um logic block alone cannot
   meet (`doc/flow.md`).
-- The replica unit sits up to 10.6 mV below the pair's source potential at the hot corners, over
-  the 5 mV that the design review asked for. It moves the gain of code 4 by about 0.1 dB and is
-  listed in `signoff/pending`.
+- The replica OTA's static error reaches -1.53 % of the replica drop at fast_hot, code 0, just
+  over the 1.5 % that the design review aimed for. It is worth less than 0.1 dB of gain
+  (`doc/notes/replica-split-floor.md`).
 - The Verilog-A model has no supply current, noise, offset or clipping, and its cubic term holds
   only near 0.4 Vppd.

@@ -65,6 +65,10 @@ three hot corners it is 0.02 to 0.07 dB, and still 0.02 to 0.05 dB at code 4, wh
 term is negligible, so most of it is a difference between the transistors' AC gain and their
 gain on a 0.4 Vppd tone. We have not split it further.
 
+After MS's drain was put under `ms_ota` (`doc/notes/ms-drain-voltage.md`), the clean-clone CI
+run at commit 6f189d7 gave 0.012 to 0.069 dB over the same seven corners, worst again at
+fast_hot_low.
+
 The fitted a3 is small and negative at every corner, which means a slight expansion. At 0.4 Vppd
 the HD3 of code 0 is -58 dBc or lower, and at fast_hot_low it passes through a null, so there
 a3 comes mostly from the 0.2 Vppd tone. The whole bench takes six transistor transients of 3 us

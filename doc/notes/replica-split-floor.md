@@ -23,3 +23,14 @@ stay out of saturation at slow_cold (the gain of code 4 there moved by -0.07 dB)
 8u/24u inputs and a 10u/8u mirror. The split now reads +1.06 % at slow_cold and -1.53 % at
 fast_hot, and over 30 mismatch samples +0.80..+1.48 % and -1.84..-1.05 % (replica bench,
 schematic). 1.5 % is met at every corner but fast_hot.
+
+Third and fourth tries, at fast_hot where the split is worst (-1.53 % at code 0, -0.92 % at
+code 4). The code dependence comes from the gate drivers: each enabled group's pull-down NMOS
+leaks about 4.5 nA from VCTRL at 125 C, which the OTA must supply. Drivers at L = 0.5 um, to cut
+that leakage, made it worse: they leak about 33 nA each at that corner, seven times the
+0.13 um devices, and the split ran from -0.59 % at code 0 to +3.50 % at code 4. A mirror of
+20u/16u for twice the PMOS output resistance moved fast_hot only to -1.42 % and took
+pm_replica to 48.9 degrees at ff_cold_wcs. Both were put back (replica bench, schematic). The
+split stays at -1.53 % at fast_hot code 0, 0.03 % over the 1.5 % aim, which is not a row of
+the configuration. Its gain error is under 0.1 dB, and the mismatch row
+replica_split_mismatch (+-2 %) is met.

@@ -109,8 +109,8 @@ specification, all extracted in the same run.
 ![HD3 against output amplitude at tt](plots/hd3_vs_amplitude.png)
 
 Both are drawn by `scripts/datasheet_plots.py` from `benches/sweep.sp` and `benches/hd3sweep.sp`,
-run through `signoff sim benches/plots.toml` with the core extracted, at commit 6f189d7. The model's compression and
-two-tone records are in `doc/model.md`.
+run through `signoff sim benches/plots.toml` with the core extracted, at commit 6f189d7. The
+model's compression and two-tone records are in `doc/model.md`.
 
 ![vga_core as drawn](vga_core_layout.png)
 

@@ -9,10 +9,9 @@ Rprobe_load probe_load md_sense 0.001
 set num_threads=1
 op
 
-* DRAIN AND SOURCE OF MS
+* DRAIN OF MS
 let md_mv = (v(md) - v(vocm)) * 1000
-let rs_mv = (v(rs) - (v(s1) + v(s2)) / 2) * 1000
-print md_mv rs_mv
+print md_mv
 
 ac dec 40 10 10g
 let tv = -v(probe_drive) / v(probe_load)

@@ -19,7 +19,9 @@ C {iopin.sym} -300 120 0 1 {name=p4 lab=COMP}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=VBN}
 C {iopin.sym} -300 200 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -300 240 0 1 {name=p7 lab=VSS}
-T {tail, one reference unit (10 uA)} 220 880 0 0 0.25 0.25 {}
+T {tail, one reference unit (10 uA):
+enough to take up what the gm
+servo leaves on VG} 220 880 0 0 0.25 0.25 {}
 N 200 800 240 800 {lab=VBN}
 N 280 800 340 800 {lab=VSS}
 N 280 740 280 770 {lab=TAIL}

@@ -182,8 +182,7 @@ C {lab_pin.sym} 1460 400 0 0 {name=l42 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1600 400 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 340 0 1 {name=l44 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 1540 460 0 1 {name=l45 sig_type=std_logic lab=LS}
-T {MS feed, an eighth of M5:\nwith MPFT it carries an eighth\nof a tail, which MSN sinks,\nso RX carries ITX alone;
-into MS's drain MD} 1480 80 0 0 0.25 0.25 {}
+T {MS feed, an eighth of M5:\nwith MPFT it carries an eighth\nof a tail, which MSN sinks,\nso RX carries ITX alone;\ninto MS's drain MD} 1480 80 0 0 0.25 0.25 {}
 N 1460 0 1500 0 {lab=VBPT}
 N 1540 0 1600 0 {lab=VDD}
 N 1540 -60 1540 -30 {lab=VDD}

@@ -14,6 +14,7 @@ Vsourcen sn 0 sin({vicm} -0.025 1meg)
 Vg0 g0_source 0 pwl(0 0 70u 0 70.001u {vdd} 95u {vdd} 95.001u 0 120u 0 120.001u {vdd} 145u {vdd} 145.001u 0)
 Vg1 g1_source 0 pwl(0 0 95u 0 95.001u {vdd} 145u {vdd} 145.001u 0)
 Vg2 g2_source 0 pwl(0 0 145u 0 145.001u {vdd})
+Ven en_source 0 pwl(0 0 5u {vdd})
 Rg0 g0_source g0 100
 Rg1 g1_source g1 100
 Rg2 g2_source g2 100

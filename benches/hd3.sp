@@ -13,6 +13,7 @@ Vsourcen sn 0 dc {vicm} ac -0.5 sin({vicm} {-amplitude} 2meg)
 Vg0 g0 0 {vdd*bit0}
 Vg1 g1 0 {vdd*bit1}
 Vg2 g2 0 {vdd*bit2}
+Ven en_source 0 {vdd}
 
 .control
 set numdgt=15

@@ -11,6 +11,7 @@ Vsourcen sn 0 {vicm}
 Vg0 g0 0 pwl(0 0 1u 0 3u {vdd*bit0})
 Vg1 g1 0 pwl(0 0 1u 0 3u {vdd*bit1})
 Vg2 g2 0 pwl(0 0 1u 0 3u {vdd*bit2})
+Ven en_source 0 pwl(0 0 1u 0 3u {vdd})
 
 .control
 set num_threads=1

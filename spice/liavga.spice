@@ -1,5 +1,5 @@
 * liavga top level: leaf cells from xschem, decoder from yosys, wire loads estimated
-.subckt liavga VDD VSS INP INN OUTP OUTN VOCM IREF G0 G1 G2
+.subckt liavga VDD VSS INP INN OUTP OUTN VOCM IREF G0 G1 G2 EN
 Xdecoder G0 G1 G2 ENB1 ENB2 ENB3 ENB4 VDD VSS gain_decoder
 Xdrivers ENB1 ENB2 ENB3 ENB4 GT0 GT1 GT2 GT3 GT4 VCTRL VSS gate_drivers
 Xcore INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG MD VBT VDD VSS vga_core

@@ -2,16 +2,16 @@
 * spice/liavga.spice, with VCMFB split at the trim loads, VCTRL split at the OTA, the
 * gm servo split at its OTA's output and MD split at the + input of ms_ota. Each loop bench
 * probes one pair and joins the others.
-Xdecoder g0 g1 g2 enb1 enb2 enb3 enb4 vdd 0 gain_decoder
+Xdecoder g0 g1 g2 en enb1 enb2 enb3 enb4 pd pd_b vdd 0 gain_decoder
 Xdrivers enb1 enb2 enb3 enb4 gt0 gt1 gt2 gt3 gt4 vctrl_load 0 gate_drivers
-Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg md vbt vdd 0 vga_core
-Xsources outp outn s1 s2 md vcmfb_load vbt vg vdd 0 vga_sources
-Xservo vg vbt vbn vbp na q vcx_load vdd 0 gm_servo
-Xservo_ota q na vcx_drive vbn vdd 0 servo_ota
-Xcmfb vcms vocm vcmfb_drive vbt vg vdd 0 cmfb_amp
-Xota ta tb vctrl_drive vbn vdd 0 replica_ota
-Xms_ota md_sense vocm vg md vbn vdd 0 ms_ota
-Xbias iref vbn vbp ta tb rs vdd 0 bias_mirror
+Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg mds vbt vdd 0 gp gn vga_core
+Xsources outp outn s1 s2 md vcmfb_load vbt vg vdd 0 pd pd_b vga_sources
+Xservo vg vbt vbn vbp na q vcx_load vdd 0 pd pd_b run run_b gm_servo
+Xservo_ota q na vcx_drive vbn vdd 0 run run_b servo_ota
+Xcmfb vcms vocm vcmfb_drive vbt vg vdd 0 pd_b cmfb_amp
+Xota ta tb vctrl_drive vbn vdd 0 run run_b replica_ota
+Xms_ota md_sense vocm vg md vbn vdd 0 mds pd pd_b gp gn pre pre_b ms_ota
+Xbias iref vbn vbp ta tb rs vdd 0 pd pd_b run run_b pre pre_b bias_mirror
 
 Xwire_vcmfb vcmfb_load 0 cparasitic c=15f
 Xwire_vbn vbn 0 cparasitic c=30f
@@ -19,6 +19,15 @@ Xwire_vbp vbp 0 cparasitic c=20f
 Xwire_vbt vbt 0 cparasitic c=30f
 Xwire_vg vg 0 cparasitic c=10f
 Xwire_md md 0 cparasitic c=10f
+Xwire_mds mds 0 cparasitic c=10f
+Xwire_pd pd 0 cparasitic c=40f
+Xwire_pd_b pd_b 0 cparasitic c=40f
+Xwire_run run 0 cparasitic c=30f
+Xwire_run_b run_b 0 cparasitic c=30f
+Xwire_pre pre 0 cparasitic c=20f
+Xwire_pre_b pre_b 0 cparasitic c=20f
+Xwire_gp gp 0 cparasitic c=5f
+Xwire_gn gn 0 cparasitic c=5f
 
 * BENCH SIDE
 Vdd vdd 0 {vdd}
@@ -37,6 +46,7 @@ Cloadn outn 0 1p
 Vg0 g0 0 {vdd*bit0}
 Vg1 g1 0 {vdd*bit1}
 Vg2 g2 0 {vdd*bit2}
+Ven en 0 {vdd}
 
 * PROBE
 * Middlebrook's double injection: Vprobe in series from the driving side to the load,

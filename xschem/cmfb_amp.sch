@@ -26,7 +26,7 @@ far above crossover} 400 80 0 0 0.25 0.25 {}
 N 200 800 240 800 {lab=VBT}
 N 280 800 340 800 {lab=VSS}
 N 280 740 280 770 {lab=TC}
-N 280 830 280 860 {lab=VSS}
+N 280 830 280 860 {lab=TS}
 N 20 400 60 400 {lab=VCMS}
 N 100 400 160 400 {lab=VSS}
 N 100 340 100 370 {lab=SIDE}
@@ -54,6 +54,7 @@ C {ipin.sym} -300 120 0 0 {name=p4 lab=VBT}
 C {ipin.sym} -300 160 0 0 {name=p7 lab=VG}
 C {iopin.sym} -300 200 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -300 240 0 1 {name=p6 lab=VSS}
+C {ipin.sym} -300 280 0 0 {name=p100 lab=PD_B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MT
 l=1.25u
 w=25.6u
@@ -65,7 +66,7 @@ spiceprefix=X
 C {lab_pin.sym} 200 800 0 0 {name=l7 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 340 800 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 740 0 1 {name=l9 sig_type=std_logic lab=TC}
-C {lab_pin.sym} 280 860 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 860 0 1 {name=l10 sig_type=std_logic lab=TS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=MS
 l=0.5u
 w=40u
@@ -126,3 +127,40 @@ C {lab_pin.sym} 560 800 0 0 {name=l27 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 700 800 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 740 0 1 {name=l29 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 640 860 0 1 {name=l30 sig_type=std_logic lab=TC}
+T {POWER-DOWN} 0 1250 0 0 0.5 0.5 {}
+T {trim loads off} 40 1480 0 0 0.25 0.25 {}
+N 20 1400 60 1400 {lab=PD_B}
+N 100 1400 160 1400 {lab=VDD}
+N 100 1340 100 1370 {lab=VDD}
+N 100 1430 100 1460 {lab=VCMFB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1400 0 0 {name=MVC
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1400 0 0 {name=l1001 sig_type=std_logic lab=PD_B}
+C {lab_pin.sym} 160 1400 0 1 {name=l1002 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 1340 0 1 {name=l1003 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 1460 0 1 {name=l1004 sig_type=std_logic lab=VCMFB}
+T {opens MT's source, which the pair
+holds up from VCMFB; wide, so it
+drops about 1 mV} 400 1480 0 0 0.25 0.25 {}
+N 380 1400 420 1400 {lab=PD_B}
+N 460 1400 520 1400 {lab=VSS}
+N 460 1340 460 1370 {lab=TS}
+N 460 1430 460 1460 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1400 0 0 {name=MTS
+l=0.13u
+w=24u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 1400 0 0 {name=l1005 sig_type=std_logic lab=PD_B}
+C {lab_pin.sym} 520 1400 0 1 {name=l1006 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 1340 0 1 {name=l1007 sig_type=std_logic lab=TS}
+C {lab_pin.sym} 460 1460 0 1 {name=l1008 sig_type=std_logic lab=VSS}

@@ -62,7 +62,7 @@ N 1180 340 1180 370 {lab=VDD}
 N 1180 430 1180 460 {lab=VBPT}
 N 1460 400 1500 400 {lab=VG}
 N 1540 400 1600 400 {lab=VSS}
-N 1540 340 1540 370 {lab=VBPT}
+N 1540 340 1540 370 {lab=LD}
 N 1540 430 1540 460 {lab=LS}
 C {opin.sym} -300 0 0 1 {name=p1 lab=OUTP}
 C {opin.sym} -300 40 0 1 {name=p2 lab=OUTN}
@@ -74,6 +74,8 @@ C {ipin.sym} -300 240 0 0 {name=p7 lab=VG}
 C {opin.sym} -300 360 0 1 {name=p10 lab=MD}
 C {iopin.sym} -300 280 0 1 {name=p8 lab=VDD}
 C {iopin.sym} -300 320 0 1 {name=p9 lab=VSS}
+C {ipin.sym} -300 400 0 0 {name=p100 lab=PD}
+C {ipin.sym} -300 440 0 0 {name=p101 lab=PD_B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=M3
 l=1.25u
 w=204.8u
@@ -180,7 +182,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1460 400 0 0 {name=l42 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1600 400 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1540 340 0 1 {name=l44 sig_type=std_logic lab=VBPT}
+C {lab_pin.sym} 1540 340 0 1 {name=l44 sig_type=std_logic lab=LD}
 C {lab_pin.sym} 1540 460 0 1 {name=l45 sig_type=std_logic lab=LS}
 T {MS feed, an eighth of M5:\nwith MPFT it carries an eighth\nof a tail, which MSN sinks,\nso RX carries ITX alone;\ninto MS's drain MD} 1480 80 0 0 0.25 0.25 {}
 N 1460 0 1500 0 {lab=VBPT}
@@ -216,3 +218,76 @@ C {lab_pin.sym} 1820 0 0 0 {name=l50 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 1960 0 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1900 -60 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1900 60 0 1 {name=l53 sig_type=std_logic lab=MD}
+T {POWER-DOWN} 0 1250 0 0 0.5 0.5 {}
+T {loads off: VBPT to VDD} 40 1480 0 0 0.25 0.25 {}
+N 20 1400 60 1400 {lab=PD_B}
+N 100 1400 160 1400 {lab=VDD}
+N 100 1340 100 1370 {lab=VDD}
+N 100 1430 100 1460 {lab=VBPT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1400 0 0 {name=MVPT
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1400 0 0 {name=l1001 sig_type=std_logic lab=PD_B}
+C {lab_pin.sym} 160 1400 0 1 {name=l1002 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 1340 0 1 {name=l1003 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 1460 0 1 {name=l1004 sig_type=std_logic lab=VBPT}
+T {outputs to VSS in power-down,
+which also empties S1 and S2
+through the pair} 400 1480 0 0 0.25 0.25 {}
+N 380 1400 420 1400 {lab=PD}
+N 460 1400 520 1400 {lab=VSS}
+N 460 1340 460 1370 {lab=OUTP}
+N 460 1430 460 1460 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1400 0 0 {name=MOP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 1400 0 0 {name=l1005 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 520 1400 0 1 {name=l1006 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 1340 0 1 {name=l1007 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 460 1460 0 1 {name=l1008 sig_type=std_logic lab=VSS}
+N 740 1400 780 1400 {lab=PD}
+N 820 1400 880 1400 {lab=VSS}
+N 820 1340 820 1370 {lab=OUTN}
+N 820 1430 820 1460 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MON
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 1400 0 0 {name=l1009 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 880 1400 0 1 {name=l1010 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1340 0 1 {name=l1011 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 820 1460 0 1 {name=l1012 sig_type=std_logic lab=VSS}
+T {opens the reference branch above
+the cascode MLS, where its drop
+does not move the loads' current;
+MLC would leak at Vgs = 0} 1120 1480 0 0 0.25 0.25 {}
+N 1100 1400 1140 1400 {lab=PD}
+N 1180 1400 1240 1400 {lab=VDD}
+N 1180 1340 1180 1370 {lab=VBPT}
+N 1180 1430 1180 1460 {lab=LD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1400 0 0 {name=MLD
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 1400 0 0 {name=l1013 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1240 1400 0 1 {name=l1014 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 1340 0 1 {name=l1015 sig_type=std_logic lab=VBPT}
+C {lab_pin.sym} 1180 1460 0 1 {name=l1016 sig_type=std_logic lab=LD}

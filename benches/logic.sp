@@ -5,6 +5,13 @@ liavga logic: agc_search closed around the amplifier model through an envelope d
 * 2.25 dB of it. Input amplitudes are peak differential, one per 60 us segment. The level
 * between lies midway between the targets of codes 1 and 2, where both codes are in the
 * window, so the code that it holds depends on the side it was reached from.
+*
+* POWER-DOWN
+* Two segments at the end hold the search. In the 12th, EN is low from 662 to 712 us at the
+* target of code 2: the sleeping amplifier's outputs sit at VSS, so too_low rises and the
+* code would climb. In the 13th, EN is low from 721 to 741 us and the level of code 4
+* arrives while asleep. The code must stay at 2 through both power-downs and the first wake,
+* and climb to 4 after the second.
 .param target=0.2 window_db=2.25
 .param level0={target} level1={target*pow(10, -3/20)} level2={target*pow(10, -6/20)}
 .param level3={target*pow(10, -9/20)} level4={target*pow(10, -12/20)}
@@ -14,7 +21,7 @@ liavga logic: agc_search closed around the amplifier model through an envelope d
 
 * AMPLIFIER MODEL
 .include ../model/liavga_model.spice
-Xdut vdd 0 inp inn outp outn vocm iref g0 g1 g2 liavga_model
+Xdut vdd 0 inp inn outp outn vocm iref g0 g1 g2 en liavga_model
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vreference reference 0 {vdd}
 Ireference reference iref {iref}
@@ -29,7 +36,7 @@ Cloadn outn 0 1p
 Vlevel level 0 pwl(0 {level2} 60u {level2} 61u {level4} 120u {level4} 121u {below}
 + 180u {below} 181u {between} 240u {between} 241u {level3} 300u {level3} 301u {level1}
 + 360u {level1} 361u {level0} 420u {level0} 421u {above} 480u {above} 481u {between}
-+ 540u {between} 541u {level4} 600u {level4} 601u {level2})
++ 540u {between} 541u {level4} 600u {level4} 601u {level2} 722u {level2} 723u {level4})
 Bsourcep sp 0 V = vicm + 0.5 * V(level) * sin(2 * pi * 1e6 * time)
 Bsourcen sn 0 V = vicm - 0.5 * V(level) * sin(2 * pi * 1e6 * time)
 
@@ -46,7 +53,17 @@ Vlow low_threshold 0 {threshold_low}
 Adetect [%vd(envelope high_threshold) %vd(low_threshold envelope)] [too_high too_low] comparator
 .model comparator adc_bridge in_low=0 in_high=0
 
+* ENABLE
+* Through the pin's driver resistance, as in benches/fixture.inc. The same EN reaches the
+* model and agc_top, where power-down holds the search.
+Ven en_source 0 pwl(0 {vdd} 662u {vdd} 662.01u 0 712u 0 712.01u {vdd} 721u {vdd} 721.01u 0
++ 741u 0 741.01u {vdd})
+Ren en_source en 100
+Aen [en] [en_logic] enable_bridge
+.model enable_bridge adc_bridge in_low=0.5 in_high=0.7
+
 * SEARCH
+* agc_top through benches/agc_cosim.sv: the search, held by PD, driving the decoder.
 * 4 MHz clock, so the default hold-off of 32 cycles lasts 8 us. The output delay of d_cosim
 * is 10 ns, not its default of 1 ns: with 1 ns ngspice rejected steps that Icarus had
 * already run past, which d_cosim reports as a time reversal.
@@ -55,7 +72,7 @@ Aclock 0 clk clock
 Vreset reset_source 0 pwl(0 0 2u 0 2.01u {vdd})
 Areset [reset_source] [rst_n] reset_bridge
 .model reset_bridge adc_bridge in_low=0.5 in_high=0.7
-Asearch [clk rst_n too_high too_low] [code2 code1 code0] search
+Asearch [clk rst_n en_logic too_high too_low] [code2 code1 code0] search
 .model search d_cosim simulation="ivlng" delay=10n sim_args=["$ROOT/build/agc/agc_cosim.vvp"]
 
 * CODE PINS
@@ -68,16 +85,19 @@ Bcode code 0 V = (V(g0_source) + 2 * V(g1_source) + 4 * V(g2_source)) / {vdd}
 
 .control
 save code envelope
-tran 5n 660u 0 5n
+tran 5n 780u 0 5n
 
 * CHECKS
 * The code is read 15 us and 1 us before each segment ends, once the search has had
-* time for four steps.
+* time for four steps. Each reading starts at -1, so a measurement that fails counts as a
+* failure.
 set failures = 0
 set segment = 1
-foreach expected 2 4 4 2 3 1 0 0 1 4 2
+foreach expected 2 4 4 2 3 1 0 0 1 4 2 2 4
   let early = 60e-6 * $segment - 15e-6
   let late = 60e-6 * $segment - 1e-6
+  let code_early_$segment = -1
+  let code_late_$segment = -1
   meas tran code_early_$segment find v(code) at=$&early
   meas tran code_late_$segment find v(code) at=$&late
   if abs(code_early_$segment - $expected) > 0.5
@@ -90,6 +110,24 @@ foreach expected 2 4 4 2 3 1 0 0 1 4 2
   end
   let next = $segment + 1
   set segment = $&next
+end
+
+* HELD CODE
+* The lowest and highest code from before each power-down to the end of its check: the
+* first to the end of its segment, 7 us after the wake, the second to EN rising.
+let held_min_1 = -1
+let held_max_1 = -1
+let held_min_2 = -1
+let held_max_2 = -1
+meas tran held_min_1 min v(code) from=661u to=719u
+meas tran held_max_1 max v(code) from=661u to=719u
+meas tran held_min_2 min v(code) from=720u to=741u
+meas tran held_max_2 max v(code) from=720u to=741u
+foreach reading $&held_min_1 $&held_max_1 $&held_min_2 $&held_max_2
+  if abs($reading - 2) > 0.5
+    let count = $failures + 1
+    set failures = $&count
+  end
 end
 let failures = $failures
 print failures

@@ -1,10 +1,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module liavga_va(VDD, VSS, INP, INN, OUTP, OUTN, VOCM, IREF, G0, G1, G2);
-    inout VDD, VSS, INP, INN, OUTP, OUTN, VOCM, IREF, G0, G1, G2;
-    electrical VDD, VSS, INP, INN, OUTP, OUTN, VOCM, IREF, G0, G1, G2;
+module liavga_va(VDD, VSS, INP, INN, OUTP, OUTN, VOCM, IREF, G0, G1, G2, EN);
+    inout VDD, VSS, INP, INN, OUTP, OUTN, VOCM, IREF, G0, G1, G2, EN;
+    electrical VDD, VSS, INP, INN, OUTP, OUTN, VOCM, IREF, G0, G1, G2, EN;
     electrical filtered;                                // differential output before the pins
+    electrical awake;                                   // 1 when on, 0 in power-down
 
     // GAIN PER CODE
     parameter real gain0_db = 0;
@@ -18,7 +19,10 @@ module liavga_va(VDD, VSS, INP, INN, OUTP, OUTN, VOCM, IREF, G0, G1, G2);
     parameter real a3 = 0;                              // input-referred cubic term, 1/V^2
     parameter real rref = 50e3 from (0:inf);            // IREF to VSS, the bias input's load
 
-    real threshold, gain_db, gain, vin, drive, tau;
+    // POWER-DOWN
+    parameter real wake_us = 2 from (0:inf);            // time constant of wake-up and of sleep
+
+    real threshold, gain_db, gain, vin, drive, tau, enabled, tau_wake;
     integer code;
 
     analog begin
@@ -43,9 +47,18 @@ module liavga_va(VDD, VSS, INP, INN, OUTP, OUTN, VOCM, IREF, G0, G1, G2);
         I(filtered, VSS) <+ V(filtered, VSS) - drive;
         I(filtered, VSS) <+ tau * ddt(V(filtered, VSS));
 
+        // POWER-DOWN
+        // The awake node has unit conductance, so its voltage is enabled / (1 + s tau_wake):
+        // it moves from 0 to 1 when EN rises and from 1 to 0 when EN falls, first order.
+        enabled = (V(EN, VSS) > threshold) ? 1 : 0;
+        tau_wake = wake_us * 1e-6;
+        I(awake, VSS) <+ V(awake, VSS) - enabled;
+        I(awake, VSS) <+ tau_wake * ddt(V(awake, VSS));
+
         // OUTPUTS ABOUT VOCM
-        V(OUTP, VSS) <+ V(VOCM, VSS) + V(filtered, VSS) / 2;
-        V(OUTN, VSS) <+ V(VOCM, VSS) - V(filtered, VSS) / 2;
+        // Both outputs go to VSS in power-down, scaled by the awake node.
+        V(OUTP, VSS) <+ V(awake, VSS) * (V(VOCM, VSS) + V(filtered, VSS) / 2);
+        V(OUTN, VSS) <+ V(awake, VSS) * (V(VOCM, VSS) - V(filtered, VSS) / 2);
 
         I(IREF, VSS) <+ V(IREF, VSS) / rref;
     end

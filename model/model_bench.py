@@ -177,6 +177,8 @@ Vsourcen sn 0 dc {{vicm}} ac -0.5 sin({{vicm}} {{-amplitude}} {freq:g})
 Vg0 g0 0 {{vdd*bit0}}
 Vg1 g1 0 {{vdd*bit1}}
 Vg2 g2 0 {{vdd*bit2}}
+Ven en_source 0 {{vdd}}
+Ren en_source en 100
 """
 
 
@@ -187,7 +189,7 @@ def transistor_cells(header, netlist, stdcells):
         f".include {ROOT / 'spice' / 'liavga.spice'}",
         f".include {ROOT / 'build' / 'rtl' / 'gain_decoder.spice'}",
         f".include {stdcells}",
-        "Xdut vdd 0 inp inn outp outn vocm iref g0 g1 g2 liavga",
+        "Xdut vdd 0 inp inn outp outn vocm iref g0 g1 g2 en liavga",
     ])
 
 
@@ -196,7 +198,7 @@ def model_cells(header, parameters):
         f".include {header}",
         f".include {ROOT / 'model' / 'liavga_model.spice'}",
         f".include {parameters}",
-        "Xdut vdd 0 inp inn outp outn vocm iref g0 g1 g2 liavga_model",
+        "Xdut vdd 0 inp inn outp outn vocm iref g0 g1 g2 en liavga_model",
         "+ gain0_db={fit_gain0_db} gain1_db={fit_gain1_db} gain2_db={fit_gain2_db}",
         "+ gain3_db={fit_gain3_db} gain4_db={fit_gain4_db} pole_hz={fit_pole_hz} a3={fit_a3}",
     ])

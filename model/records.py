@@ -30,6 +30,8 @@ Rsourcen sn inn 500 noisy=0
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 Vdd vdd 0 {vdd}
+Ven en_source 0 {vdd}
+Ren en_source en 100
 """
 
 

@@ -17,10 +17,12 @@ $(AGC_DIR)/agc_search_gates.v: rtl/agc_search.sv
 	TMPDIR=/tmp yosys -q -l $(@D)/synth.log \
 	  -p "read_slang $<; synth -top agc_search; check -assert; stat; write_verilog -noattr $@"
 
-# d_cosim loads this file in benches/logic.sp.
-$(AGC_DIR)/agc_cosim.vvp: benches/agc_cosim.sv rtl/agc_search.sv
+# d_cosim loads this file in benches/logic.sp: agc_top, the search with the decoder.
+AGC_COSIM_SOURCES := benches/agc_cosim.sv rtl/agc_top.sv rtl/agc_search.sv rtl/gain_decoder.sv
+
+$(AGC_DIR)/agc_cosim.vvp: $(AGC_COSIM_SOURCES)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ benches/agc_cosim.sv rtl/agc_search.sv
+	iverilog -g2012 -o $@ $(AGC_COSIM_SOURCES)
 
 agc-test:
 	python3 -m pytest -q tests/test_agc_search.py

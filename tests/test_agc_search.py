@@ -16,7 +16,8 @@ CHECKS = [
     "reset_code", "window_holds_after_reset", "bottom_limit", "first_step_up",
     "hold_off_before_code_2", "hold_off_before_code_3", "hold_off_before_code_4", "top_limit",
     "both_flags_hold", "step_down", "hold_off_before_code_2_down", "window_holds_code_2",
-    "step_up_to_3", "flag_within_hold_off_ignored", "reset_without_clock",
+    "step_up_to_3", "flag_within_hold_off_ignored", "hold_keeps_code_on_low", "hold_keeps_code_on_high",
+    "hold_off_after_hold", "hold_through_reset", "hold_off_after_reset_and_hold", "reset_without_clock",
     "one_setting_per_step", "shortest_gap_is_hold_off", "code_never_above_4",
 ]
 

@@ -13,8 +13,8 @@ KIT_SPICE = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "
              / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice")
 
 
-def convert(netlist, kit, output):
-    return subprocess.run([sys.executable, str(SCRIPT), str(netlist), str(kit), str(output)],
+def convert(netlist, kit, output, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), *options, str(netlist), str(kit), str(output)],
                           capture_output=True, text=True)
 
 
@@ -112,3 +112,23 @@ def test_private_cell_name(kit, tmp_path):
         module["cells"]["$abc$12$auto$13"] = module["cells"].pop("first")
     output = tmp_path / "out.spice"
     assert_fails(convert(edited_netlist(tmp_path, edit), kit, output), output, "unsafe for SPICE")
+
+
+# PORT ORDER
+def test_given_port_order(kit, tmp_path):
+    output = tmp_path / "out.spice"
+    result = convert(CASES / "port_order.json", kit, output, "--ports", "OUT_N,IN_B,OUT,IN_A")
+    assert result.returncode == 0, result.stderr
+    expected = (CASES / "port_order.expected.spice").read_text().splitlines()
+    expected[1] = ".subckt swap_check OUT_N IN_B OUT IN_A VDD VSS"
+    assert output.read_text().splitlines() == expected
+
+
+@pytest.mark.parametrize("order, reason", [
+    ("IN_A,IN_B,OUT", "missing ['OUT_N']"),
+    ("IN_A,IN_B,OUT,OUT_N,EN", "not ports ['EN']"),
+    ("IN_A,IN_B,OUT,OUT_N,IN_A", "['IN_A'] more than once"),
+])
+def test_port_order_that_does_not_match(kit, tmp_path, order, reason):
+    output = tmp_path / "out.spice"
+    assert_fails(convert(CASES / "port_order.json", kit, output, "--ports", order), output, reason)

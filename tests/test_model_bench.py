@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import model_bench as bench  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-SCRIPT = Path(__file__).resolve().parent.parent / "model" / "model_bench.py"
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "model" / "model_bench.py"
 
 
 def synthetic_tone(a3, amplitude, gain=2.0, pole_hz=None, freq=1e6, periods=5):
@@ -175,3 +177,62 @@ def test_without_signoff_environment_fails_silently(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "is not set" in result.stderr
+
+
+# ENABLE
+
+def test_both_decks_hold_en_high():
+    header, parameters = Path("header.spice"), Path("parameters.spice")
+    decks = {
+        "transistors": bench.ac_deck("t", bench.transistor_cells(header, Path("netlist.spice"), Path("cells.spice")), [0]),
+        "model": bench.tran_deck("m", bench.model_cells(header, parameters), [("tone_0", 0, 0.1)]),
+    }
+    for name, deck in decks.items():
+        lines = deck.splitlines()
+        assert "Ven en_source 0 {vdd}" in lines and "Ren en_source en 100" in lines, name
+        instance = next(line for line in lines if line.startswith("Xdut "))
+        assert instance.split()[-2:] == ["en", "liavga" if name == "transistors" else "liavga_model"], instance
+
+
+POWER_DOWN = """liavga model in power-down
+.include {model}
+Vdd vdd 0 1.2
+Vocm vocm 0 0.65
+Vinp inp 0 dc 0.85 sin(0.85 0.05 1meg)
+Vinn inn 0 dc 0.85 sin(0.85 -0.05 1meg)
+Vg0 g0 0 0
+Vg1 g1 0 0
+Vg2 g2 0 1.2
+Ven en 0 pwl(0 1.2 10u 1.2 10.001u 0 30u 0 30.001u 1.2)
+Riref iref 0 1k
+Xdut vdd 0 inp inn outp outn vocm iref g0 g1 g2 en liavga_model wake_us=2
+.control
+tran 10n 50u
+meas tran asleep_p find v(outp) at=29.25u
+meas tran asleep_n find v(outn) at=29.25u
+meas tran falling find v(outp) at=12.251u
+meas tran rising find v(outp) at=32.251u
+meas tran woken find v(outp) at=49.25u
+echo power-down done
+.endc
+.end
+"""
+
+
+def test_model_sleeps_and_wakes_first_order(tmp_path):
+    """Outputs at VSS with EN low; each EN edge moves them with one time constant, wake_us.
+
+    The readings fall on a peak of the 1 MHz tone, where OUTP would sit at VOCM plus half of
+    four times the 0.1 V input, 0.85 V, when awake."""
+    osdi = ROOT / "build" / "model" / "liavga.osdi"
+    assert osdi.is_file(), f"missing {osdi}: run make model"
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    deck = POWER_DOWN.format(model=ROOT / "model" / "liavga_model.spice")
+    bench.simulate(tmp_path, "power_down", deck, "power-down done")
+    values = dict(re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", (tmp_path / "power_down.log").read_text()))
+    awake = 0.65 + 0.5 * 10 ** (12 / 20) * 0.1 / abs(1 + 1j * 1e6 / 30e6)
+    share = math.exp(-2.25 / 2)  # of the old level, 2.25 us after the edge
+    assert abs(float(values["asleep_p"])) < 1e-3 and abs(float(values["asleep_n"])) < 1e-3
+    assert float(values["woken"]) == pytest.approx(awake, abs=5e-3)
+    assert float(values["falling"]) == pytest.approx(awake * share, abs=5e-3)
+    assert float(values["rising"]) == pytest.approx(awake * (1 - share), abs=5e-3)

@@ -56,3 +56,8 @@ def test_two_tone_lines():
     freq, amplitude = records.spectrum(time, values, 1e-6, step)
     assert records.line_at(freq, amplitude, 0.95e6) == pytest.approx(0.2, rel=0.02)
     assert records.line_at(freq, amplitude, 0.85e6) == pytest.approx(2e-5, rel=0.05)
+
+
+def test_two_tone_deck_holds_en_high():
+    lines = records.TWO_TONE_FIXTURE.splitlines()
+    assert "Ven en_source 0 {vdd}" in lines and "Ren en_source en 100" in lines

@@ -1,4 +1,4 @@
-// Drives agc_search through its limits, hold-off and hold cases and counts failed checks.
+// Drives agc_search through its limits, hold-off, window and hold cases and counts failed checks.
 `timescale 1ns/1ps
 module agc_search_tb;
 
@@ -9,6 +9,7 @@ module agc_search_tb;
   logic       rst_n;
   logic       too_high = 1'b0;
   logic       too_low = 1'b0;
+  logic       hold = 1'b0;
   logic [2:0] code;
 
   int failures = 0;
@@ -25,7 +26,7 @@ module agc_search_tb;
 `else
   agc_search #(.HOLD_CYCLES(HOLD)) dut (
 `endif
-    .clk(clk), .rst_n(rst_n), .too_high(too_high), .too_low(too_low), .code(code)
+    .clk(clk), .rst_n(rst_n), .too_high(too_high), .too_low(too_low), .hold(hold), .code(code)
   );
 
   always #5 clk = ~clk;
@@ -66,6 +67,7 @@ module agc_search_tb;
   endtask
 
   int taken;
+  int steps_before;
   logic [2:0] held;
 
   initial begin
@@ -127,6 +129,49 @@ module agc_search_tb;
     too_high = 1'b0;
     wait_cycles(4 * HOLD);
     check("flag_within_hold_off_ignored", code === 3'd3);
+
+    // HOLD
+    // hold passes a synchroniser too, so the code is read once that has passed it. Neither
+    // flag moves a held code, and the first step after hold falls waits out the synchroniser
+    // and a whole hold-off.
+    @(negedge clk);
+    hold = 1'b1;
+    wait_cycles(SYNC + 1);
+    held = code;
+    steps_before = steps;
+    too_low = 1'b1;
+    wait_cycles(4 * HOLD);
+    check("hold_keeps_code_on_low", code === held && steps == steps_before);
+    too_low = 1'b0;
+    too_high = 1'b1;
+    wait_cycles(4 * HOLD);
+    check("hold_keeps_code_on_high", code === held && steps == steps_before);
+    too_high = 1'b0;
+    too_low = 1'b1;
+    wait_cycles(4 * HOLD);
+    hold = 1'b0;
+    cycles_to_step(4 * HOLD, taken);
+    check("hold_off_after_hold", code === held + 3'd1 && taken == HOLD + SYNC + 1);
+    too_low = 1'b0;
+    wait_cycles(SYNC + 1);
+
+    // HOLD THROUGH RESET
+    // Reset counts as held until hold is seen low.
+    @(negedge clk);
+    hold = 1'b1;
+    too_low = 1'b1;
+    rst_n = 1'b0;
+    wait_cycles(2);
+    @(negedge clk);
+    rst_n = 1'b1;
+    wait_cycles(4 * HOLD);
+    check("hold_through_reset", code === 3'd0);
+    @(negedge clk);
+    hold = 1'b0;
+    cycles_to_step(4 * HOLD, taken);
+    check("hold_off_after_reset_and_hold", code === 3'd1 && taken == HOLD + SYNC + 1);
+    too_low = 1'b0;
+    wait_cycles(SYNC + 1);
 
     // ASYNCHRONOUS RESET
     @(negedge clk);

@@ -42,10 +42,10 @@ pair's own transistor term.
 | `servo_ota` | xschem | five-transistor OTA of the gm servo, 4 pF on its output VCX (the servo adds 8 pF to VDD) |
 | `gate_drivers` | xschem | inverters supplied from VCTRL; GT0's input tied low |
 | `bias_mirror` | xschem | stacked 10 uA reference diode, VBN filter, cascoded PMOS reference, replica and RX branch currents |
-| `gain_decoder` | SystemVerilog, mapped by yosys to kit cells | G[2:0] to active-low thermometer ENB[4:1], codes 5 to 7 clamp to 12 dB |
+| `gain_decoder` | SystemVerilog, mapped by yosys to kit cells | G[2:0] to active-low thermometer ENB[4:1], codes 5 to 7 clamp to 12 dB, held in latches while EN is low; PD and PD_B from EN |
 | `liavga` | hand-written SPICE (`spice/liavga.spice`) | the top level with estimated wire loads on the bias nets |
-| `liavga_va` | Verilog-A (`model/liavga.va`), compiled by OpenVAF | the behavioural model: gain per code, one pole, an input-referred cubic term |
-| `agc_search` | SystemVerilog (`rtl/agc_search.sv`) | the gain control search from two level flags, with its flow in `flow/` |
+| `liavga_va` | Verilog-A (`model/liavga.va`), compiled by OpenVAF | the behavioural model: gain per code, one pole, an input-referred cubic term, outputs at VSS in power-down with a first-order wake |
+| `agc_search` | SystemVerilog (`rtl/agc_search.sv`) | the gain control search from two level flags, held in power-down, with its flow in `flow/` |
 
 The array sheet of `vga_core` is typed out by its script, and signoff's rebuilt check holds
 the committed sheet equal to a fresh run. The other sheets are sources, edited in xschem.

@@ -11,9 +11,11 @@ the platform's minimal KLayout deck on that GDS, and prints three figures from t
 |------|-----------|----------|
 | clk | in | search clock |
 | rst_n | in | asynchronous reset, active low |
+| EN | in | power-down when low, asynchronous; holds the search and the decoder |
 | too_high, too_low | in | comparator decisions |
 | code[2:0] | out | gain code, G0 to G2 of the amplifier |
-| ENB1 to ENB4 | out | active-low group enables from the decoder |
+| ENB1 to ENB4 | out | active-low group enables from the decoder, held while EN is low |
+| PD, PD_B | out | power-down lines from the decoder, not EN and EN |
 
 ## Constraints
 
@@ -22,7 +24,11 @@ ample for a loop that steps once per comparator decision. Inputs and outputs get
 with no hold margin, counted from the registers' mean clock arrival once the tree is built
 (`flow/agc_top.sdc`). The comparator flags (too_high, too_low) change at any time and enter
 through two-register synchronisers in the search, so they keep the setup bound and have no hold
-check. Every cell and net delay is derated by 5 %, early and late.
+check, and so does EN, which the search synchronises as its hold input. EN also opens the
+decoder's four latches and is no clock, so OpenSTA leaves the latches unclocked and would not
+time the code through them: the code registers to the latches' D pins get one clock period
+(`set_max_delay`), and the latches to ENB1 to ENB4 one period less the 20 ns output budget.
+Every cell and net delay is derated by 5 %, early and late.
 
 The flow times and repairs both Liberty corners in one run:
 
@@ -59,14 +65,18 @@ listed in the bench's output as not counted.
 ## Results
 
 The run below was made with `signoff sim signoff/liavga.toml flow --corner tt` on the routed
-block, with parasitics extracted by the flow (OpenRCX), and agc_search as first committed
-(52c6ba5). It took 69 s on two cores.
+block, with parasitics extracted by the flow (OpenRCX), at commit b94133f, which added EN, the
+search's hold and the decoder's latches. It took 44 s on two cores.
 
 | Figure | Value | Limit |
 |--------|-------|-------|
 | violations | 0 | at most 0 |
-| slack_slow_ns | 0.2441 ns (hold) | at least 0 |
-| slack_fast_ns | 0.0736 ns (hold) | at least 0 |
+| slack_slow_ns | 0.2219 ns (hold) | at least 0 |
+| slack_fast_ns | 0.0649 ns (hold) | at least 0 |
 
-The block holds 74 cells, 13 of them registers. Setup slack is 78.9 ns at the slow corner and
-79.4 ns at the fast one.
+Synthesis gives 72 cells, 15 of them registers (two more than before, the hold synchroniser)
+and 4 latches, and the routed block holds 88 with the port buffers and the clock tree. Setup
+slack is 59.4 ns at the slow corner and 59.6 ns at the fast one, set by EN to PD and PD_B,
+the one path from an input straight to an output, which spends both 20 ns budgets. Before EN,
+on agc_search as first committed (52c6ba5), the figures were 0 violations, 0.2441 ns and
+0.0736 ns (hold), with 74 cells, 13 of them registers, and setup slack of 78.9 and 79.4 ns.

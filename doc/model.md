@@ -1,7 +1,7 @@
 # Verilog-A model
 
 The behavioural model of liavga is the Verilog-A module `liavga_va` in `model/liavga.va`. It has
-the pins of `liavga` in the same order and is compiled by OpenVAF into `build/model/liavga.osdi`
+the pins of `liavga` in the same order, EN last, and is compiled by OpenVAF into `build/model/liavga.osdi`
 (`make model`, part of `make`). Benches include `model/liavga_model.spice`, whose subcircuit
 `liavga_model` holds the device with nominal parameters that an instance can override.
 
@@ -10,9 +10,30 @@ the gain g of the code and the differential input u = V(INP, INN), the different
 
     vout = g (u - a3 u^3) / (1 + s / (2 pi pole_hz))
 
-and OUTP and OUTN sit at V(VOCM) plus and minus vout/2, driven by ideal sources. IREF sees a
-resistor to VSS so that a current source on it has a load. The model draws no supply current
-and has no noise, offset, slew limit or clipping.
+and OUTP and OUTN sit at w (V(VOCM) plus and minus vout/2), driven by ideal sources, where w is
+the awake state of the power-down below (1 when enabled). IREF sees a resistor to VSS so that a
+current source on it has a load. The model draws no supply current, in power-down or not, and
+has no noise, offset, slew limit or clipping.
+
+### Power-down
+
+EN is read against VDD/2 like the code pins, as e = 1 (enabled) or 0 (power-down), and drives
+an internal node of unit conductance and capacitance `wake_us`, so that
+
+    w = e / (1 + s tau_wake),    tau_wake = wake_us
+
+and both outputs are multiplied by w. With EN low both outputs sit at VSS (0 V), the power-down
+level that the analog design states. When EN rises w returns to 1 first order, and when EN
+falls it decays to 0 with the same time constant; the common mode and the signal wake
+together, on the one constant. This is an RC state built with ddt, because OpenVAF compiles
+`transition`, `cross`, `timer`, `idtmod` and `absdelay` but gets them wrong. The code pins are
+read all the time, so the code on the pins when EN rises is the one that the model wakes
+with, as the decoder takes it then; the amplifier's gain, not only its level, settles through
+its loops on a wake, and the model does not show that.
+
+`wake_us` defaults to 2 us, a placeholder until the wake-up bench gives a figure. The EN
+behaviour is not compared against the transistors yet: no bench fits `wake_us`, and no row
+holds the model's wake to the transistors' (the `model` bench holds EN high in both decks).
 
 | parameter | default | meaning |
 |---|---|---|
@@ -20,13 +41,15 @@ and has no noise, offset, slew limit or clipping.
 | `pole_hz` | 30e6 | the one pole, Hz |
 | `a3` | 0 | input-referred cubic coefficient, 1/V^2 (positive compresses) |
 | `rref` | 50e3 | IREF to VSS, ohm |
+| `wake_us` | 2 | time constant of the wake from power-down and of the fall into it, us |
 
 ## Fit and check
 
 The `model` bench (`model/model_bench.py`) fits the model to the transistors at the corner
 that signoff gives it, and compares the two. It simulates the whole amplifier with the extracted
 `vga_core` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in the fixture of the other benches
-(1 kOhm differential source, 1 pF per output, VOCM 0.65 V, 10 uA into IREF):
+(1 kOhm differential source, 1 pF per output, VOCM 0.65 V, 10 uA into IREF, EN held at VDD
+through 100 ohm in both the transistor and the model deck):
 
 - An AC sweep from 1 MHz to 300 MHz at each code gives the gain at 1 MHz, and the 3 dB corner
   of code 4 gives `pole_hz`. Each `gainK_db` is the 1 MHz gain with the pole's loss there added
@@ -43,6 +66,19 @@ that signoff gives it, and compares the two. It simulates the whole amplifier wi
 transistors', both taken from the last two periods after 1 us of settling. The row `model_gain`
 holds it to 0.3 dB. The bench also prints the parameters, the two HD3 figures of code 0
 (`hd3_0_low_dbc`, `hd3_0_dbc`) and the error of each code (`err0_db` to `err4_db`).
+
+### What model_gain compares, and what it does not
+
+`model_gain` compares the model's 1 MHz fundamental with the transistors' on the same 0.4 Vppd
+tones, at the corner where the model was just fitted. The gains are fitted from the same 1 MHz
+AC run: each `gainK_db` is the transistors' small-signal gain at 1 MHz with the pole's loss
+there added back, and the model gives that gain back at 1 MHz by construction. So the figure
+(0.069 dB at worst in the CI run at 6f189d7) mostly measures the transistors' compression at
+0.4 Vppd, the difference between their AC gain and their gain on the tone, which the fitted
+a3 does not reproduce; it says little about the fit's predictive power (the design review's
+V17). It does not check the gain at any other frequency (the pole comes from code 4 alone and
+serves every code), at any other level, or with parameters fitted at one corner and used at
+another, and it does not check the cubic term, the common mode, IREF or power-down.
 
 We ran the bench once at each of the seven corners with
 `signoff sim signoff/liavga.toml model --corner C --samples 0`, one corner at a time on one core
@@ -67,7 +103,10 @@ gain on a 0.4 Vppd tone. We have not split it further.
 
 After MS's drain was put under `ms_ota` (`doc/notes/ms-drain-voltage.md`), the clean-clone CI
 run at commit 6f189d7 gave 0.012 to 0.069 dB over the same seven corners, worst again at
-fast_hot_low.
+fast_hot_low. With EN added to the model, the decoder and both decks (commit b94133f, EN held
+high, core extracted), `signoff sim signoff/liavga.toml model --corner tt` gave 0.0255 dB at
+code 0 (gain0 0.092 dB, gain4 12.100 dB, pole 29.6 MHz, a3 -0.122 1/V^2, HD3 of code 0 at
+0.4 Vppd -66.0 dBc) in 125 s.
 
 The fitted a3 is small and negative at every corner, which means a slight expansion. At 0.4 Vppd
 the HD3 of code 0 is -58 dBc or lower, and at fast_hot_low it passes through a null, so there

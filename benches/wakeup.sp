@@ -9,8 +9,8 @@ liavga wakeup: gain and output CM after EN rises from a held power-down, under a
 * Start-up from the supply ramp with EN high, then three power-downs: 50 us at this code,
 * 1 us, and 12 us with the code pins moved to the other end code while asleep. The tone is
 * gated on only where the gain is read, so the solver takes long steps elsewhere.
-.param ref_start=100u fall1=106u rise1=156u fall2=176u rise2=177u
-.param fall3=192u code_change=195u rise3=204u final_start=226u stop_time=231u
+.param fall1=104u rise1=154u fall2=166u rise2=167u
+.param fall3=178u code_change=181u rise3=190u stop_time=205u
 Vdd vdd 0 pwl(0 0 1u 0 3u {vdd})
 Ven en_source 0 pwl(0 0 1u 0 3u {vdd} {fall1} {vdd} {fall1+2n} 0 {rise1} 0 {rise1+2n} {vdd}
 + {fall2} {vdd} {fall2+2n} 0 {rise2} 0 {rise2+2n} {vdd} {fall3} {vdd} {fall3+2n} 0
@@ -30,88 +30,33 @@ Bsourcep sp 0 V = vicm + 0.025 * V(gate) * sin(2 * pi * 1e6 * time)
 Bsourcen sn 0 V = vicm - 0.025 * V(gate) * sin(2 * pi * 1e6 * time)
 
 * TIME STEP
-* Each triangle's corners are breakpoints, so the solver steps at 20 ns or less only where
-* the tone is read.
-Vstep1 step1 0 pulse(0 1 95u 20n 20n 0 40n 325)
-Vstep2 step2 0 pulse(0 1 152u 20n 20n 0 40n 1000)
-Vstep3 step3 0 pulse(0 1 200u 20n 20n 0 40n 775)
+* Each pulse corner is a breakpoint, so the solver steps at 20 ns or less only where the
+* tone is read, and through the supply ramp, where longer steps stall the solver at the
+* decoder's latches (timestep too small).
+Vstep0 step0 0 pulse(0 1 0.5u 20n 20n 20n 80n 69)
+Rstep0 step0 0 1k
+Vstep1 step1 0 pulse(0 1 95u 20n 20n 20n 80n 138)
+Vstep2 step2 0 pulse(0 1 150u 20n 20n 20n 80n 363)
+Vstep3 step3 0 pulse(0 1 186u 20n 20n 20n 80n 238)
 Rstep1 step1 0 1k
 Rstep2 step2 0 1k
 Rstep3 step3 0 1k
 
-.csparam ref_start={ref_start} fall1={fall1} rise1={rise1} rise2={rise2} rise3={rise3}
-.csparam final_start={final_start} stop_time={stop_time}
+.csparam fall1={fall1} rise1={rise1} stop_time={stop_time}
 
 .control
 set num_threads=1
-save outp outn vdd xdut.vctrl xdut.vg xdut.vcx xdut.md xdut.gp xdut.gn xdut.run
-tran 20n $&stop_time 0 500n
+save sp sn en outp outn vdd xdut.vctrl xdut.vg xdut.vcx xdut.md xdut.xcore.gp xdut.xcore.gn xdut.run
+tran 20n $&stop_time 0 100n
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
-let bias_p = v(xdut.gp) - v(xdut.vg)
-let bias_n = v(xdut.gn) - v(xdut.vg)
+let bias_p = v(xdut.xcore.gp) - v(xdut.vg)
+let bias_n = v(xdut.xcore.gn) - v(xdut.vg)
 
-* REFERENCES
-* The gain that the amplifier had before it slept, and for the moved code the gain at the
-* end of the run.
-let ref_stop = ref_start + 5e-6
-meas tran ref_pp pp vout from=$&ref_start to=$&ref_stop
-meas tran ref_cm avg vcm from=$&ref_start to=$&ref_stop
-meas tran final_pp pp vout from=$&final_start to=$&stop_time
-meas tran final_cm avg vcm from=$&final_start to=$&stop_time
-
-* SETTLING
-* 1 us windows every 0.25 us after each rising edge. The settle time is the end of the last
-* window off by more than 0.1 dB in gain or 5 mV in output CM, from EN's edge.
-foreach case 1 2 3
-  if $case = 1
-    let edge = rise1
-    let span = 19e-6
-    let pp0 = ref_pp
-    let cm0 = ref_cm
-  end
-  if $case = 2
-    let edge = rise2
-    let span = 14e-6
-    let pp0 = ref_pp
-    let cm0 = ref_cm
-  end
-  if $case = 3
-    let edge = rise3
-    let span = 21e-6
-    let pp0 = final_pp
-    let cm0 = final_cm
-  end
-  let last_bad = edge
-  let windows = floor((span - 1e-6) / 0.25e-6) + 1
-  let k = 0
-  while k < windows
-    let start = edge + k * 0.25e-6
-    let stop = start + 1e-6
-    meas tran window_pp pp vout from=$&start to=$&stop
-    meas tran window_cm avg vcm from=$&start to=$&stop
-    let gain_error = abs(20 * log10(window_pp / pp0))
-    let cm_error = abs(window_cm - cm0)
-    if gain_error > 0.1 | cm_error > 5e-3
-      let last_bad = stop
-    end
-    let k = k + 1
-  end
-  let settle_$case = (last_bad - edge) * 1e6
-  if last_bad > edge + span - 0.5e-6
-    echo "wakeup: case $case has not settled at the end of its span"
-    let settle_$case = -1
-  end
-end
-let wakeup_us = settle_1
-let recovery_1us_us = settle_2
-let code_change_us = settle_3
-let gain_before_db = 20 * log10(ref_pp / 0.1)
-let gain_moved_db = 20 * log10(final_pp / 0.1)
-print gain_before_db gain_moved_db recovery_1us_us code_change_us
-if wakeup_us >= 0
-  print wakeup_us
-end
+* GAIN AND OUTPUT CM
+* measure/wakeup.py fits the 1 MHz tone in 1 us windows after each rising edge of EN.
+let vin = v(sp) - v(sn)
+wrdata wakeup.txt vin vout vcm v(en)
 
 * HELD NODES
 * Step of each held node at the falling and the rising edge of the 50 us power-down, each

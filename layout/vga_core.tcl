@@ -512,7 +512,7 @@ dict for {net places} $extent {
 # PORTS
 set port_box(VDD) [list metal3 -3.0 [track_y bottom VSS] -2.0 [expr {[track_y bottom VSS] + 1.0}]]
 rect metal3 {*}[lrange $port_box(VDD) 1 end]
-foreach net {INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG MD VBT VDD VSS GP GN} {
+foreach net {INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG MD VBT VDD VSS} {
     lassign $port_box($net) layer x1 y1 x2 y2
     box values $x1 $y1 $x2 $y2
     label $net c $layer

@@ -2,14 +2,14 @@
 .subckt liavga VDD VSS INP INN OUTP OUTN VOCM IREF G0 G1 G2 EN
 Xdecoder G0 G1 G2 EN ENB1 ENB2 ENB3 ENB4 PD PD_B VDD VSS gain_decoder
 Xdrivers ENB1 ENB2 ENB3 ENB4 GT0 GT1 GT2 GT3 GT4 VCTRL VSS gate_drivers
-Xcore INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG MDS VBT VDD VSS GP GN vga_core
-Xsources OUTP OUTN S1 S2 MD VCMFB VBT VG VDD VSS PD PD_B vga_sources
-Xservo VG VBT VBN VBP NA Q VCX VDD VSS PD PD_B RUN RUN_B gm_servo
-Xservo_ota Q NA VCX VBN VDD VSS RUN RUN_B servo_ota
+Xcore INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG MDS VBT VDD VSS vga_core
+Xsources OUTP OUTN S1 S2 MD VCMFB VBT VG VDD VSS PD PD_B RUN RUN_B vga_sources
+Xservo VG VBT VBN VBP NA Q VCX VDD VSS PD PD_B gm_servo
+Xservo_ota Q NA VCX VBN VDD VSS RUN servo_ota
 Xcmfb VCMS VOCM VCMFB VBT VG VDD VSS PD_B cmfb_amp
-Xota TA TB VCTRL VBN VDD VSS RUN RUN_B replica_ota
-Xms_ota MD VOCM VG MD VBN VDD VSS MDS PD PD_B GP GN PRE PRE_B ms_ota
-Xbias IREF VBN VBP TA TB RS VDD VSS PD PD_B RUN RUN_B PRE PRE_B bias_mirror
+Xota TA TB VCTRL VBN VDD VSS RUN replica_ota
+Xms_ota MD VOCM VG MD VBN VDD VSS MDS PD PD_B RUN RUN_B ms_ota
+Xbias IREF VBN VBP TA TB RS VDD VSS PD PD_B RUN RUN_B bias_mirror
 
 * WIRE LOADS
 * Estimates for the bias routing between blocks. The nets that run across the array are
@@ -25,8 +25,4 @@ Xwire_pd PD VSS cparasitic c=40f
 Xwire_pd_b PD_B VSS cparasitic c=40f
 Xwire_run RUN VSS cparasitic c=30f
 Xwire_run_b RUN_B VSS cparasitic c=30f
-Xwire_pre PRE VSS cparasitic c=20f
-Xwire_pre_b PRE_B VSS cparasitic c=20f
-Xwire_gp GP VSS cparasitic c=5f
-Xwire_gn GN VSS cparasitic c=5f
 .ends

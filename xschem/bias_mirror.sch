@@ -80,8 +80,6 @@ C {ipin.sym} -300 400 0 0 {name=p100 lab=PD}
 C {ipin.sym} -300 440 0 0 {name=p101 lab=PD_B}
 C {opin.sym} -300 480 0 1 {name=p102 lab=RUN}
 C {opin.sym} -300 520 0 1 {name=p103 lab=RUN_B}
-C {opin.sym} -300 560 0 1 {name=p104 lab=PRE}
-C {opin.sym} -300 600 0 1 {name=p105 lab=PRE_B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=MB0
 l=1.25u
 w=6.4u
@@ -252,14 +250,16 @@ C {lab_pin.sym} 880 1000 0 1 {name=l1010 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 940 0 1 {name=l1011 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1060 0 1 {name=l1012 sig_type=std_logic lab=VBP}
 T {WAKE DELAY} 0 1250 0 0 0.5 0.5 {}
-T {about 1 Mohm with RD1 into CD:
+T {about 100 kohm with RD1 into MCD:
 RUN rises about 1 us after EN,
-once the bias lines are back} 40 1480 0 0 0.25 0.25 {}
+once the bias lines are back;
+1 Mohm here left ngspice no
+operating point at slow_cold} 40 1480 0 0 0.25 0.25 {}
 N 80 1340 80 1370 {lab=PD_B}
 N 80 1430 80 1460 {lab=DM}
 C {sg13g2_pr/rhigh.sym} 80 1400 0 0 {name=RD0
 w=0.5u
-l=170u
+l=17u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -272,7 +272,7 @@ N 440 1340 440 1370 {lab=DM}
 N 440 1430 440 1460 {lab=DLY}
 C {sg13g2_pr/rhigh.sym} 440 1400 0 0 {name=RD1
 w=0.5u
-l=170u
+l=17u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -281,18 +281,25 @@ m=1
 }
 C {lab_pin.sym} 440 1340 0 1 {name=l1015 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 440 1460 0 1 {name=l1016 sig_type=std_logic lab=DLY}
-T {about 1.2 pF} 760 1480 0 0 0.25 0.25 {}
-N 800 1340 800 1370 {lab=DLY}
-N 800 1430 800 1460 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=CD
-model=cap_cmim
-w=28u
-l=28u
+T {gate capacitor, about 12 pF
+(a MIM would take five times
+the area)} 760 1480 0 0 0.25 0.25 {}
+N 740 1400 780 1400 {lab=DLY}
+N 820 1400 880 1400 {lab=VSS}
+N 820 1340 820 1370 {lab=VSS}
+N 820 1430 820 1460 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MCD
+l=30u
+w=50u
+ng=5
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 800 1340 0 1 {name=l1017 sig_type=std_logic lab=DLY}
-C {lab_pin.sym} 800 1460 0 1 {name=l1018 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 1400 0 0 {name=l1017 sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 880 1400 0 1 {name=l1018 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1340 0 1 {name=l1019 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1460 0 1 {name=l1020 sig_type=std_logic lab=VSS}
 T {empties CD at once when EN falls,
 so RUN falls with PD} 1120 1480 0 0 0.25 0.25 {}
 N 1100 1400 1140 1400 {lab=PD}
@@ -307,10 +314,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 1400 0 0 {name=l1019 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1240 1400 0 1 {name=l1020 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 1340 0 1 {name=l1021 sig_type=std_logic lab=DLY}
-C {lab_pin.sym} 1180 1460 0 1 {name=l1022 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 1400 0 0 {name=l1021 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1240 1400 0 1 {name=l1022 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1340 0 1 {name=l1023 sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 1180 1460 0 1 {name=l1024 sig_type=std_logic lab=VSS}
 T {first inverter long, to limit
 the crowbar current on the slow edge} 40 1780 0 0 0.25 0.25 {}
 N 20 1700 60 1700 {lab=DLY}
@@ -325,10 +332,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1700 0 0 {name=l1023 sig_type=std_logic lab=DLY}
-C {lab_pin.sym} 160 1700 0 1 {name=l1024 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 100 1640 0 1 {name=l1025 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 100 1760 0 1 {name=l1026 sig_type=std_logic lab=RUNI}
+C {lab_pin.sym} 20 1700 0 0 {name=l1025 sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 160 1700 0 1 {name=l1026 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 1640 0 1 {name=l1027 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 1760 0 1 {name=l1028 sig_type=std_logic lab=RUNI}
 N 20 1900 60 1900 {lab=DLY}
 N 100 1900 160 1900 {lab=VSS}
 N 100 1840 100 1870 {lab=RUNI}
@@ -341,10 +348,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1900 0 0 {name=l1027 sig_type=std_logic lab=DLY}
-C {lab_pin.sym} 160 1900 0 1 {name=l1028 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 100 1840 0 1 {name=l1029 sig_type=std_logic lab=RUNI}
-C {lab_pin.sym} 100 1960 0 1 {name=l1030 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1900 0 0 {name=l1029 sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 160 1900 0 1 {name=l1030 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 1840 0 1 {name=l1031 sig_type=std_logic lab=RUNI}
+C {lab_pin.sym} 100 1960 0 1 {name=l1032 sig_type=std_logic lab=VSS}
 T {RUN drives the hold switches} 400 1780 0 0 0.25 0.25 {}
 N 380 1700 420 1700 {lab=RUNI}
 N 460 1700 520 1700 {lab=VDD}
@@ -358,10 +365,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 1700 0 0 {name=l1031 sig_type=std_logic lab=RUNI}
-C {lab_pin.sym} 520 1700 0 1 {name=l1032 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 1640 0 1 {name=l1033 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 1760 0 1 {name=l1034 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 380 1700 0 0 {name=l1033 sig_type=std_logic lab=RUNI}
+C {lab_pin.sym} 520 1700 0 1 {name=l1034 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 1640 0 1 {name=l1035 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 1760 0 1 {name=l1036 sig_type=std_logic lab=RUN}
 N 380 1900 420 1900 {lab=RUNI}
 N 460 1900 520 1900 {lab=VSS}
 N 460 1840 460 1870 {lab=RUN}
@@ -374,10 +381,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 1900 0 0 {name=l1035 sig_type=std_logic lab=RUNI}
-C {lab_pin.sym} 520 1900 0 1 {name=l1036 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 1840 0 1 {name=l1037 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 460 1960 0 1 {name=l1038 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 1900 0 0 {name=l1037 sig_type=std_logic lab=RUNI}
+C {lab_pin.sym} 520 1900 0 1 {name=l1038 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 1840 0 1 {name=l1039 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 460 1960 0 1 {name=l1040 sig_type=std_logic lab=VSS}
 N 740 1700 780 1700 {lab=RUN}
 N 820 1700 880 1700 {lab=VDD}
 N 820 1640 820 1670 {lab=VDD}
@@ -390,10 +397,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1700 0 0 {name=l1039 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 880 1700 0 1 {name=l1040 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1640 0 1 {name=l1041 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1760 0 1 {name=l1042 sig_type=std_logic lab=RUN_B}
+C {lab_pin.sym} 740 1700 0 0 {name=l1041 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 880 1700 0 1 {name=l1042 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1640 0 1 {name=l1043 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1760 0 1 {name=l1044 sig_type=std_logic lab=RUN_B}
 N 740 1900 780 1900 {lab=RUN}
 N 820 1900 880 1900 {lab=VSS}
 N 820 1840 820 1870 {lab=RUN_B}
@@ -406,191 +413,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1900 0 0 {name=l1043 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 880 1900 0 1 {name=l1044 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 1840 0 1 {name=l1045 sig_type=std_logic lab=RUN_B}
-C {lab_pin.sym} 820 1960 0 1 {name=l1046 sig_type=std_logic lab=VSS}
-T {PRECHARGE DELAY} 0 2150 0 0 0.5 0.5 {}
-T {about 2 Mohm into CE: PRE falls
-about 3 us after EN, once VG
-has settled} 40 2380 0 0 0.25 0.25 {}
-N 80 2240 80 2270 {lab=PD_B}
-N 80 2330 80 2360 {lab=E1}
-C {sg13g2_pr/rhigh.sym} 80 2300 0 0 {name=RE0
-w=0.5u
-l=170u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 80 2240 0 1 {name=l1047 sig_type=std_logic lab=PD_B}
-C {lab_pin.sym} 80 2360 0 1 {name=l1048 sig_type=std_logic lab=E1}
-N 440 2240 440 2270 {lab=E1}
-N 440 2330 440 2360 {lab=E2}
-C {sg13g2_pr/rhigh.sym} 440 2300 0 0 {name=RE1
-w=0.5u
-l=170u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 440 2240 0 1 {name=l1049 sig_type=std_logic lab=E1}
-C {lab_pin.sym} 440 2360 0 1 {name=l1050 sig_type=std_logic lab=E2}
-N 800 2240 800 2270 {lab=E2}
-N 800 2330 800 2360 {lab=E3}
-C {sg13g2_pr/rhigh.sym} 800 2300 0 0 {name=RE2
-w=0.5u
-l=170u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 800 2240 0 1 {name=l1051 sig_type=std_logic lab=E2}
-C {lab_pin.sym} 800 2360 0 1 {name=l1052 sig_type=std_logic lab=E3}
-N 1160 2240 1160 2270 {lab=E3}
-N 1160 2330 1160 2360 {lab=DLE}
-C {sg13g2_pr/rhigh.sym} 1160 2300 0 0 {name=RE3
-w=0.5u
-l=170u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1160 2240 0 1 {name=l1053 sig_type=std_logic lab=E3}
-C {lab_pin.sym} 1160 2360 0 1 {name=l1054 sig_type=std_logic lab=DLE}
-T {about 2 pF} 1480 2380 0 0 0.25 0.25 {}
-N 1520 2240 1520 2270 {lab=DLE}
-N 1520 2330 1520 2360 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1520 2300 0 0 {name=CE
-model=cap_cmim
-w=36.5u
-l=36.5u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 2240 0 1 {name=l1055 sig_type=std_logic lab=DLE}
-C {lab_pin.sym} 1520 2360 0 1 {name=l1056 sig_type=std_logic lab=VSS}
-T {empties CE when EN falls} 1840 2380 0 0 0.25 0.25 {}
-N 1820 2300 1860 2300 {lab=PD}
-N 1900 2300 1960 2300 {lab=VSS}
-N 1900 2240 1900 2270 {lab=DLE}
-N 1900 2330 1900 2360 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2300 0 0 {name=MDE
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 2300 0 0 {name=l1057 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1960 2300 0 1 {name=l1058 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1900 2240 0 1 {name=l1059 sig_type=std_logic lab=DLE}
-C {lab_pin.sym} 1900 2360 0 1 {name=l1060 sig_type=std_logic lab=VSS}
-T {long, as MI1P} 40 2680 0 0 0.25 0.25 {}
-N 20 2600 60 2600 {lab=DLE}
-N 100 2600 160 2600 {lab=VDD}
-N 100 2540 100 2570 {lab=VDD}
-N 100 2630 100 2660 {lab=PREI}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 2600 0 0 {name=MJ1P
-l=0.5u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2600 0 0 {name=l1061 sig_type=std_logic lab=DLE}
-C {lab_pin.sym} 160 2600 0 1 {name=l1062 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 100 2540 0 1 {name=l1063 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 100 2660 0 1 {name=l1064 sig_type=std_logic lab=PREI}
-N 20 2800 60 2800 {lab=DLE}
-N 100 2800 160 2800 {lab=VSS}
-N 100 2740 100 2770 {lab=PREI}
-N 100 2830 100 2860 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 2800 0 0 {name=MJ1N
-l=0.5u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2800 0 0 {name=l1065 sig_type=std_logic lab=DLE}
-C {lab_pin.sym} 160 2800 0 1 {name=l1066 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 100 2740 0 1 {name=l1067 sig_type=std_logic lab=PREI}
-C {lab_pin.sym} 100 2860 0 1 {name=l1068 sig_type=std_logic lab=VSS}
-N 380 2600 420 2600 {lab=PREI}
-N 460 2600 520 2600 {lab=VDD}
-N 460 2540 460 2570 {lab=VDD}
-N 460 2630 460 2660 {lab=PRE_B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 2600 0 0 {name=MJ2P
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380 2600 0 0 {name=l1069 sig_type=std_logic lab=PREI}
-C {lab_pin.sym} 520 2600 0 1 {name=l1070 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 2540 0 1 {name=l1071 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 2660 0 1 {name=l1072 sig_type=std_logic lab=PRE_B}
-N 380 2800 420 2800 {lab=PREI}
-N 460 2800 520 2800 {lab=VSS}
-N 460 2740 460 2770 {lab=PRE_B}
-N 460 2830 460 2860 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 2800 0 0 {name=MJ2N
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380 2800 0 0 {name=l1073 sig_type=std_logic lab=PREI}
-C {lab_pin.sym} 520 2800 0 1 {name=l1074 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 2740 0 1 {name=l1075 sig_type=std_logic lab=PRE_B}
-C {lab_pin.sym} 460 2860 0 1 {name=l1076 sig_type=std_logic lab=VSS}
-T {PRE joins the pair's gates to VG
-while asleep and just after} 760 2680 0 0 0.25 0.25 {}
-N 740 2600 780 2600 {lab=PRE_B}
-N 820 2600 880 2600 {lab=VDD}
-N 820 2540 820 2570 {lab=VDD}
-N 820 2630 820 2660 {lab=PRE}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MJ3P
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2600 0 0 {name=l1077 sig_type=std_logic lab=PRE_B}
-C {lab_pin.sym} 880 2600 0 1 {name=l1078 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 2540 0 1 {name=l1079 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 2660 0 1 {name=l1080 sig_type=std_logic lab=PRE}
-N 740 2800 780 2800 {lab=PRE_B}
-N 820 2800 880 2800 {lab=VSS}
-N 820 2740 820 2770 {lab=PRE}
-N 820 2830 820 2860 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=MJ3N
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2800 0 0 {name=l1081 sig_type=std_logic lab=PRE_B}
-C {lab_pin.sym} 880 2800 0 1 {name=l1082 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 2740 0 1 {name=l1083 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 820 2860 0 1 {name=l1084 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 1900 0 0 {name=l1045 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 880 1900 0 1 {name=l1046 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1840 0 1 {name=l1047 sig_type=std_logic lab=RUN_B}
+C {lab_pin.sym} 820 1960 0 1 {name=l1048 sig_type=std_logic lab=VSS}

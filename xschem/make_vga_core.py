@@ -14,7 +14,7 @@ PORTS = (
     ("S1", "iopin"), ("S2", "iopin"), ("GT0", "ipin"), ("GT1", "ipin"), ("GT2", "ipin"),
     ("GT3", "ipin"), ("GT4", "ipin"), ("VCTRL", "ipin"), ("TA", "iopin"), ("TB", "iopin"),
     ("RS", "iopin"), ("VG", "iopin"), ("MD", "iopin"), ("VBT", "ipin"), ("VDD", "iopin"),
-    ("VSS", "iopin"), ("GP", "iopin"), ("GN", "iopin"),
+    ("VSS", "iopin"),
 )
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"

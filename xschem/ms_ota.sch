@@ -22,10 +22,8 @@ C {iopin.sym} -300 240 0 1 {name=p7 lab=VSS}
 C {iopin.sym} -300 280 0 1 {name=p100 lab=MS}
 C {ipin.sym} -300 320 0 0 {name=p101 lab=PD}
 C {ipin.sym} -300 360 0 0 {name=p102 lab=PD_B}
-C {iopin.sym} -300 400 0 1 {name=p103 lab=GP}
-C {iopin.sym} -300 440 0 1 {name=p104 lab=GN}
-C {ipin.sym} -300 480 0 0 {name=p105 lab=PRE}
-C {ipin.sym} -300 520 0 0 {name=p106 lab=PRE_B}
+C {ipin.sym} -300 400 0 0 {name=p103 lab=RUN}
+C {ipin.sym} -300 440 0 0 {name=p104 lab=RUN_B}
 T {tail, one reference unit (10 uA):
 enough to take up what the gm
 servo leaves on VG} 220 880 0 0 0.25 0.25 {}
@@ -120,7 +118,7 @@ T {sources into OUT, copy of PA} 760 80 0 0 0.25 0.25 {}
 N 740 0 780 0 {lab=PA}
 N 820 0 880 0 {lab=VDD}
 N 820 -60 820 -30 {lab=VDD}
-N 820 30 820 60 {lab=OUTI}
+N 820 30 820 60 {lab=OUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=PAO
 l=4u
 w=8u
@@ -132,7 +130,7 @@ spiceprefix=X
 C {lab_pin.sym} 740 0 0 0 {name=l21 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 880 0 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -60 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 60 0 1 {name=l24 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 820 60 0 1 {name=l24 sig_type=std_logic lab=OUT}
 T {copy of PB into the sink diode} 1120 80 0 0 0.25 0.25 {}
 N 1100 0 1140 0 {lab=PB}
 N 1180 0 1240 0 {lab=VDD}
@@ -154,7 +152,7 @@ T {sink diode} 760 480 0 0 0.25 0.25 {}
 N 740 400 780 400 {lab=ND}
 N 820 400 880 400 {lab=VSS}
 N 820 340 820 370 {lab=ND}
-N 820 430 820 460 {lab=VSS}
+N 820 430 820 460 {lab=NDS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=ND
 l=4u
 w=4u
@@ -166,14 +164,14 @@ spiceprefix=X
 C {lab_pin.sym} 740 400 0 0 {name=l29 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 880 400 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 340 0 1 {name=l31 sig_type=std_logic lab=ND}
-C {lab_pin.sym} 820 460 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 460 0 1 {name=l32 sig_type=std_logic lab=NDS}
 T {sinks from OUT, copy of ND;
 OUT swings down to 0.45 V
 with no input device under it} 1120 480 0 0 0.25 0.25 {}
 N 1100 400 1140 400 {lab=ND}
 N 1180 400 1240 400 {lab=VSS}
-N 1180 340 1180 370 {lab=OUTI}
-N 1180 430 1180 460 {lab=VSS}
+N 1180 340 1180 370 {lab=OUT}
+N 1180 430 1180 460 {lab=NDS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 400 0 0 {name=NDO
 l=4u
 w=4u
@@ -184,8 +182,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1100 400 0 0 {name=l33 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 1240 400 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 340 0 1 {name=l35 sig_type=std_logic lab=OUTI}
-C {lab_pin.sym} 1180 460 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 340 0 1 {name=l35 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1180 460 0 1 {name=l36 sig_type=std_logic lab=NDS}
 T {about 5.4 pF across MS (OUT to COMP = MD),
 the Miller capacitor of the loop
 that holds MD at VOCM} 40 1280 0 0 0.25 0.25 {}
@@ -201,8 +199,10 @@ spiceprefix=X
 C {lab_pin.sym} 100 1140 0 1 {name=l37 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 100 1260 0 1 {name=l38 sig_type=std_logic lab=COMP}
 T {POWER-DOWN} 0 1450 0 0 0.5 0.5 {}
-T {opens the tail's source} 40 1680 0 0 0.25 0.25 {}
-N 20 1600 60 1600 {lab=PD_B}
+T {holds VG until the bias is back:
+the tail and NDO's source open,
+PA goes up and ND down} 40 1680 0 0 0.25 0.25 {}
+N 20 1600 60 1600 {lab=RUN}
 N 100 1600 160 1600 {lab=VSS}
 N 100 1540 100 1570 {lab=TS}
 N 100 1630 100 1660 {lab=VSS}
@@ -214,32 +214,31 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1600 0 0 {name=l1001 sig_type=std_logic lab=PD_B}
+C {lab_pin.sym} 20 1600 0 0 {name=l1001 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 160 1600 0 1 {name=l1002 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 1540 0 1 {name=l1003 sig_type=std_logic lab=TS}
 C {lab_pin.sym} 100 1660 0 1 {name=l1004 sig_type=std_logic lab=VSS}
-T {holds VG in power-down} 400 1680 0 0 0.25 0.25 {}
-N 380 1600 420 1600 {lab=PD_B}
+N 380 1600 420 1600 {lab=RUN}
 N 460 1600 520 1600 {lab=VSS}
-N 460 1540 460 1570 {lab=OUTI}
-N 460 1630 460 1660 {lab=OUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1600 0 0 {name=MHN
+N 460 1540 460 1570 {lab=NDS}
+N 460 1630 460 1660 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1600 0 0 {name=MNS
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 1600 0 0 {name=l1005 sig_type=std_logic lab=PD_B}
+C {lab_pin.sym} 380 1600 0 0 {name=l1005 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 520 1600 0 1 {name=l1006 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 1540 0 1 {name=l1007 sig_type=std_logic lab=OUTI}
-C {lab_pin.sym} 460 1660 0 1 {name=l1008 sig_type=std_logic lab=OUT}
-N 740 1600 780 1600 {lab=PD}
+C {lab_pin.sym} 460 1540 0 1 {name=l1007 sig_type=std_logic lab=NDS}
+C {lab_pin.sym} 460 1660 0 1 {name=l1008 sig_type=std_logic lab=VSS}
+N 740 1600 780 1600 {lab=RUN}
 N 820 1600 880 1600 {lab=VDD}
-N 820 1540 820 1570 {lab=OUT}
-N 820 1630 820 1660 {lab=OUTI}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MHP
+N 820 1540 820 1570 {lab=VDD}
+N 820 1630 820 1660 {lab=PA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MHA
 l=0.13u
 w=1u
 ng=1
@@ -247,13 +246,49 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1600 0 0 {name=l1009 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 740 1600 0 0 {name=l1009 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 880 1600 0 1 {name=l1010 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1540 0 1 {name=l1011 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 820 1660 0 1 {name=l1012 sig_type=std_logic lab=OUTI}
-T {opens MS's drain in power-down;
-wide for MS's 31 uA} 1120 1680 0 0 0.25 0.25 {}
-N 1100 1600 1140 1600 {lab=PD_B}
+C {lab_pin.sym} 820 1540 0 1 {name=l1011 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1660 0 1 {name=l1012 sig_type=std_logic lab=PA}
+N 2540 1600 2580 1600 {lab=RUN_B}
+N 2620 1600 2680 1600 {lab=VSS}
+N 2620 1540 2620 1570 {lab=ND}
+N 2620 1630 2620 1660 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1600 0 0 {name=MHD
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 1600 0 0 {name=l1013 sig_type=std_logic lab=RUN_B}
+C {lab_pin.sym} 2680 1600 0 1 {name=l1014 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 1540 0 1 {name=l1015 sig_type=std_logic lab=ND}
+C {lab_pin.sym} 2620 1660 0 1 {name=l1016 sig_type=std_logic lab=VSS}
+T {lifts NDO's source while held:
+with its gate at VSS it leaks 27 nA
+from VG at fast_hot otherwise} 2920 1680 0 0 0.25 0.25 {}
+N 2900 1600 2940 1600 {lab=RUN}
+N 2980 1600 3040 1600 {lab=VDD}
+N 2980 1540 2980 1570 {lab=VDD}
+N 2980 1630 2980 1660 {lab=NDS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 1600 0 0 {name=MNU
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2900 1600 0 0 {name=l1017 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 3040 1600 0 1 {name=l1018 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 1540 0 1 {name=l1019 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 1660 0 1 {name=l1020 sig_type=std_logic lab=NDS}
+T {opens MS's drain until the bias
+is back; wide, with its well on its
+source, as its drop adds to MS's Vds} 1120 1680 0 0 0.25 0.25 {}
+N 1100 1600 1140 1600 {lab=RUN}
 N 1180 1600 1240 1600 {lab=VSS}
 N 1180 1540 1180 1570 {lab=MS}
 N 1180 1630 1180 1660 {lab=COMP}
@@ -265,30 +300,30 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 1600 0 0 {name=l1013 sig_type=std_logic lab=PD_B}
-C {lab_pin.sym} 1240 1600 0 1 {name=l1014 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 1540 0 1 {name=l1015 sig_type=std_logic lab=MS}
-C {lab_pin.sym} 1180 1660 0 1 {name=l1016 sig_type=std_logic lab=COMP}
-N 1460 1600 1500 1600 {lab=PD}
-N 1540 1600 1600 1600 {lab=VDD}
+C {lab_pin.sym} 1100 1600 0 0 {name=l1021 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1240 1600 0 1 {name=l1022 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1540 0 1 {name=l1023 sig_type=std_logic lab=MS}
+C {lab_pin.sym} 1180 1660 0 1 {name=l1024 sig_type=std_logic lab=COMP}
+N 1460 1600 1500 1600 {lab=RUN_B}
+N 1540 1600 1600 1600 {lab=COMP}
 N 1540 1540 1540 1570 {lab=COMP}
 N 1540 1630 1540 1660 {lab=MS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 1600 0 0 {name=MSP
 l=0.13u
-w=10u
-ng=1
+w=160u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 1600 0 0 {name=l1017 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1600 1600 0 1 {name=l1018 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 1540 0 1 {name=l1019 sig_type=std_logic lab=COMP}
-C {lab_pin.sym} 1540 1660 0 1 {name=l1020 sig_type=std_logic lab=MS}
+C {lab_pin.sym} 1460 1600 0 0 {name=l1025 sig_type=std_logic lab=RUN_B}
+C {lab_pin.sym} 1600 1600 0 1 {name=l1026 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1540 1540 0 1 {name=l1027 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1540 1660 0 1 {name=l1028 sig_type=std_logic lab=MS}
 T {holds MD at VOCM while asleep,
 where the loop keeps it, so the
 Miller capacitor keeps its charge} 1840 1680 0 0 0.25 0.25 {}
-N 1820 1600 1860 1600 {lab=PD}
+N 1820 1600 1860 1600 {lab=RUN_B}
 N 1900 1600 1960 1600 {lab=VSS}
 N 1900 1540 1900 1570 {lab=COMP}
 N 1900 1630 1900 1660 {lab=INN}
@@ -300,11 +335,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 1600 0 0 {name=l1021 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1960 1600 0 1 {name=l1022 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1900 1540 0 1 {name=l1023 sig_type=std_logic lab=COMP}
-C {lab_pin.sym} 1900 1660 0 1 {name=l1024 sig_type=std_logic lab=INN}
-N 2180 1600 2220 1600 {lab=PD_B}
+C {lab_pin.sym} 1820 1600 0 0 {name=l1029 sig_type=std_logic lab=RUN_B}
+C {lab_pin.sym} 1960 1600 0 1 {name=l1030 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 1540 0 1 {name=l1031 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1900 1660 0 1 {name=l1032 sig_type=std_logic lab=INN}
+N 2180 1600 2220 1600 {lab=RUN}
 N 2260 1600 2320 1600 {lab=VDD}
 N 2260 1540 2260 1570 {lab=INN}
 N 2260 1630 2260 1660 {lab=COMP}
@@ -316,78 +351,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 1600 0 0 {name=l1025 sig_type=std_logic lab=PD_B}
-C {lab_pin.sym} 2320 1600 0 1 {name=l1026 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2260 1540 0 1 {name=l1027 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 2260 1660 0 1 {name=l1028 sig_type=std_logic lab=COMP}
-T {GATE PRECHARGE} 0 2650 0 0 0.5 0.5 {}
-T {joins the pair's gates to VG past
-the 1 Mohm bias resistors, while
-asleep and for 3 us after EN rises} 40 2880 0 0 0.25 0.25 {}
-N 20 2800 60 2800 {lab=PRE}
-N 100 2800 160 2800 {lab=VSS}
-N 100 2740 100 2770 {lab=GP}
-N 100 2830 100 2860 {lab=OUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 2800 0 0 {name=MGPN
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 2800 0 0 {name=l1029 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 160 2800 0 1 {name=l1030 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 100 2740 0 1 {name=l1031 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 100 2860 0 1 {name=l1032 sig_type=std_logic lab=OUT}
-N 380 2800 420 2800 {lab=PRE_B}
-N 460 2800 520 2800 {lab=VDD}
-N 460 2740 460 2770 {lab=OUT}
-N 460 2830 460 2860 {lab=GP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 2800 0 0 {name=MGPP
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380 2800 0 0 {name=l1033 sig_type=std_logic lab=PRE_B}
-C {lab_pin.sym} 520 2800 0 1 {name=l1034 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 2740 0 1 {name=l1035 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 460 2860 0 1 {name=l1036 sig_type=std_logic lab=GP}
-N 740 2800 780 2800 {lab=PRE}
-N 820 2800 880 2800 {lab=VSS}
-N 820 2740 820 2770 {lab=GN}
-N 820 2830 820 2860 {lab=OUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=MGNN
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 2800 0 0 {name=l1037 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 880 2800 0 1 {name=l1038 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 2740 0 1 {name=l1039 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 820 2860 0 1 {name=l1040 sig_type=std_logic lab=OUT}
-N 1100 2800 1140 2800 {lab=PRE_B}
-N 1180 2800 1240 2800 {lab=VDD}
-N 1180 2740 1180 2770 {lab=OUT}
-N 1180 2830 1180 2860 {lab=GN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2800 0 0 {name=MGNP
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1100 2800 0 0 {name=l1041 sig_type=std_logic lab=PRE_B}
-C {lab_pin.sym} 1240 2800 0 1 {name=l1042 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 2740 0 1 {name=l1043 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1180 2860 0 1 {name=l1044 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 2180 1600 0 0 {name=l1033 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 2320 1600 0 1 {name=l1034 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2260 1540 0 1 {name=l1035 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 2260 1660 0 1 {name=l1036 sig_type=std_logic lab=COMP}
 T {START-UP AID} 0 1950 0 0 0.5 0.5 {}
 T {senses VG: off only while VG
 is below about 0.35 V} 40 2180 0 0 0.25 0.25 {}
@@ -403,10 +370,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2100 0 0 {name=l1045 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 160 2100 0 1 {name=l1046 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 100 2040 0 1 {name=l1047 sig_type=std_logic lab=KS}
-C {lab_pin.sym} 100 2160 0 1 {name=l1048 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2100 0 0 {name=l1037 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 160 2100 0 1 {name=l1038 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 2040 0 1 {name=l1039 sig_type=std_logic lab=KS}
+C {lab_pin.sym} 100 2160 0 1 {name=l1040 sig_type=std_logic lab=VSS}
 T {weak pull-up, a fraction of a uA,
 off in power-down} 400 2180 0 0 0.25 0.25 {}
 N 380 2100 420 2100 {lab=PD}
@@ -421,10 +388,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 2100 0 0 {name=l1049 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 520 2100 0 1 {name=l1050 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 2040 0 1 {name=l1051 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 2160 0 1 {name=l1052 sig_type=std_logic lab=KS}
+C {lab_pin.sym} 380 2100 0 0 {name=l1041 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 520 2100 0 1 {name=l1042 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 2040 0 1 {name=l1043 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 2160 0 1 {name=l1044 sig_type=std_logic lab=KS}
 N 740 2100 780 2100 {lab=PD}
 N 820 2100 880 2100 {lab=VSS}
 N 820 2040 820 2070 {lab=KS}
@@ -437,10 +404,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 2100 0 0 {name=l1053 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 880 2100 0 1 {name=l1054 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 2040 0 1 {name=l1055 sig_type=std_logic lab=KS}
-C {lab_pin.sym} 820 2160 0 1 {name=l1056 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 2100 0 0 {name=l1045 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 880 2100 0 1 {name=l1046 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 2040 0 1 {name=l1047 sig_type=std_logic lab=KS}
+C {lab_pin.sym} 820 2160 0 1 {name=l1048 sig_type=std_logic lab=VSS}
 N 1100 2100 1140 2100 {lab=KS}
 N 1180 2100 1240 2100 {lab=VDD}
 N 1180 2040 1180 2070 {lab=VDD}
@@ -453,10 +420,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 2100 0 0 {name=l1057 sig_type=std_logic lab=KS}
-C {lab_pin.sym} 1240 2100 0 1 {name=l1058 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 2040 0 1 {name=l1059 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 2160 0 1 {name=l1060 sig_type=std_logic lab=KN}
+C {lab_pin.sym} 1100 2100 0 0 {name=l1049 sig_type=std_logic lab=KS}
+C {lab_pin.sym} 1240 2100 0 1 {name=l1050 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 2040 0 1 {name=l1051 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 2160 0 1 {name=l1052 sig_type=std_logic lab=KN}
 N 1100 2300 1140 2300 {lab=KS}
 N 1180 2300 1240 2300 {lab=VSS}
 N 1180 2240 1180 2270 {lab=KN}
@@ -469,10 +436,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 2300 0 0 {name=l1061 sig_type=std_logic lab=KS}
-C {lab_pin.sym} 1240 2300 0 1 {name=l1062 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 2240 0 1 {name=l1063 sig_type=std_logic lab=KN}
-C {lab_pin.sym} 1180 2360 0 1 {name=l1064 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 2300 0 0 {name=l1053 sig_type=std_logic lab=KS}
+C {lab_pin.sym} 1240 2300 0 1 {name=l1054 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 2240 0 1 {name=l1055 sig_type=std_logic lab=KN}
+C {lab_pin.sym} 1180 2360 0 1 {name=l1056 sig_type=std_logic lab=VSS}
 T {kicks MD up, so the loop
 raises VG from VSS} 1480 2180 0 0 0.25 0.25 {}
 N 1460 2100 1500 2100 {lab=KN}
@@ -487,7 +454,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 2100 0 0 {name=l1065 sig_type=std_logic lab=KN}
-C {lab_pin.sym} 1600 2100 0 1 {name=l1066 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 2040 0 1 {name=l1067 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 2160 0 1 {name=l1068 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1460 2100 0 0 {name=l1057 sig_type=std_logic lab=KN}
+C {lab_pin.sym} 1600 2100 0 1 {name=l1058 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 2040 0 1 {name=l1059 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 2160 0 1 {name=l1060 sig_type=std_logic lab=COMP}

@@ -32,14 +32,14 @@ input, on the diode side} -420 300 0 0 0.3 0.3 {}
 N 200 800 240 800 {lab=VBN}
 N 280 800 340 800 {lab=VSS}
 N 280 740 280 770 {lab=TAIL}
-N 280 830 280 860 {lab=VSS}
+N 280 830 280 860 {lab=TS}
 N 20 400 60 400 {lab=INP}
 N 100 400 160 400 {lab=VSS}
 N 100 340 100 370 {lab=MIR}
 N 100 430 100 460 {lab=TAIL}
 N 380 400 420 400 {lab=INN}
 N 460 400 520 400 {lab=VSS}
-N 460 340 460 370 {lab=OUTI}
+N 460 340 460 370 {lab=OUT}
 N 460 430 460 460 {lab=TAIL}
 N 20 0 60 0 {lab=MIR}
 N 100 0 160 0 {lab=VDD}
@@ -48,7 +48,7 @@ N 100 30 100 60 {lab=MIR}
 N 380 0 420 0 {lab=MIR}
 N 460 0 520 0 {lab=VDD}
 N 460 -60 460 -30 {lab=VDD}
-N 460 30 460 60 {lab=OUTI}
+N 460 30 460 60 {lab=OUT}
 N 100 1140 100 1170 {lab=OUT}
 N 100 1230 100 1260 {lab=VSS}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
@@ -58,7 +58,6 @@ C {ipin.sym} -300 120 0 0 {name=p4 lab=VBN}
 C {iopin.sym} -300 160 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -300 200 0 1 {name=p6 lab=VSS}
 C {ipin.sym} -300 240 0 0 {name=p100 lab=RUN}
-C {ipin.sym} -300 280 0 0 {name=p101 lab=RUN_B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MT
 l=1.25u
 w=1.6u
@@ -70,7 +69,7 @@ spiceprefix=X
 C {lab_pin.sym} 200 800 0 0 {name=l7 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 340 800 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 740 0 1 {name=l9 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 280 860 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 860 0 1 {name=l10 sig_type=std_logic lab=TS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=MP
 l=24u
 w=8u
@@ -93,7 +92,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 380 400 0 0 {name=l15 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 520 400 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 340 0 1 {name=l17 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 460 340 0 1 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 460 460 0 1 {name=l18 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=PD
 l=8u
@@ -118,7 +117,7 @@ spiceprefix=X
 C {lab_pin.sym} 380 0 0 0 {name=l23 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 520 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 -60 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 60 0 1 {name=l26 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 460 60 0 1 {name=l26 sig_type=std_logic lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 100 1200 0 0 {name=C
 model=cap_cmim
 w=115u
@@ -128,16 +127,18 @@ spiceprefix=X
 }
 C {lab_pin.sym} 100 1140 0 1 {name=l27 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 100 1260 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {HOLD SWITCH} 0 1450 0 0 0.5 0.5 {}
-T {holds VCTRL on the 20 pF
-in power-down} 40 1680 0 0 0.25 0.25 {}
+T {HOLD} 0 1450 0 0 0.5 0.5 {}
+T {opens the tail's source and
+MHM shuts the mirror, so
+nothing drains VCTRL on the 20 pF
+until the bias is back} 40 1680 0 0 0.25 0.25 {}
 N 20 1600 60 1600 {lab=RUN}
 N 100 1600 160 1600 {lab=VSS}
-N 100 1540 100 1570 {lab=OUTI}
-N 100 1630 100 1660 {lab=OUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 1600 0 0 {name=MHN
+N 100 1540 100 1570 {lab=TS}
+N 100 1630 100 1660 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 1600 0 0 {name=MTS
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -145,13 +146,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1600 0 0 {name=l1001 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 160 1600 0 1 {name=l1002 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 100 1540 0 1 {name=l1003 sig_type=std_logic lab=OUTI}
-C {lab_pin.sym} 100 1660 0 1 {name=l1004 sig_type=std_logic lab=OUT}
-N 380 1600 420 1600 {lab=RUN_B}
+C {lab_pin.sym} 100 1540 0 1 {name=l1003 sig_type=std_logic lab=TS}
+C {lab_pin.sym} 100 1660 0 1 {name=l1004 sig_type=std_logic lab=VSS}
+N 380 1600 420 1600 {lab=RUN}
 N 460 1600 520 1600 {lab=VDD}
-N 460 1540 460 1570 {lab=OUT}
-N 460 1630 460 1660 {lab=OUTI}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 1600 0 0 {name=MHP
+N 460 1540 460 1570 {lab=VDD}
+N 460 1630 460 1660 {lab=MIR}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1600 0 0 {name=MHM
 l=0.13u
 w=1u
 ng=1
@@ -159,7 +160,25 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 1600 0 0 {name=l1005 sig_type=std_logic lab=RUN_B}
+C {lab_pin.sym} 380 1600 0 0 {name=l1005 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 520 1600 0 1 {name=l1006 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 1540 0 1 {name=l1007 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 460 1660 0 1 {name=l1008 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 460 1540 0 1 {name=l1007 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 1660 0 1 {name=l1008 sig_type=std_logic lab=MIR}
+T {lifts the tail's source while held,
+so MN is off with a negative Vgs} 760 1680 0 0 0.25 0.25 {}
+N 740 1600 780 1600 {lab=RUN}
+N 820 1600 880 1600 {lab=VDD}
+N 820 1540 820 1570 {lab=VDD}
+N 820 1630 820 1660 {lab=TS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MTU
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 1600 0 0 {name=l1009 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 880 1600 0 1 {name=l1010 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1540 0 1 {name=l1011 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1660 0 1 {name=l1012 sig_type=std_logic lab=TS}

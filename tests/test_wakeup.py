@@ -1,0 +1,136 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+
+import wakeup  # noqa: E402
+
+FREQ = 1e6
+STEP = 10e-9
+FALL1, RISE1, FALL2, RISE2, STOP = 10e-6, 20e-6, 40e-6, 41e-6, 60e-6
+
+
+def record(path, amplitude=lambda t: 0.2, cm=lambda t: 0.65, offset=lambda t: 0.0,
+           rises=(RISE1, RISE2), falls=(FALL1, FALL2), stop=STOP, gain=2.0):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    enable = np.ones_like(time)
+    for fall, rise in zip(falls, rises):
+        enable[(time >= fall) & (time < rise)] = 0.0
+    amp = np.array([amplitude(t) for t in time])
+    vout = amp * np.sin(2 * math.pi * FREQ * time + 0.3) + np.array([offset(t) for t in time])
+    vin = (0.2 / gain) * np.sin(2 * math.pi * FREQ * time + 0.3)
+    vcm = np.array([cm(t) for t in time])
+    columns = []
+    for values in (vin, vout, vcm, enable):
+        columns += [time, values]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+    return path
+
+
+def run(path, final=""):
+    return wakeup.measure(str(path), FREQ, {int(x) for x in final.split(",") if x},
+                          ["first_us", "second_us"])
+
+
+# KNOWN ANSWERS
+
+def test_exponential_gain_recovery(tmp_path):
+    tau = 2e-6
+    path = record(tmp_path / "w.txt",
+                  amplitude=lambda t: 0.2 * (1 - 0.5 * math.exp(-(t - RISE1) / tau)) if RISE1 <= t < FALL2 else 0.2)
+    figures = run(path)
+    # 0.1 dB is 1.16 %, reached 2 us * ln(0.5 / 0.0116) = 7.5 us after the edge
+    assert 7.0e-6 < figures["first_us"] < 8.8e-6
+    assert figures["second_us"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["gain_before_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+
+
+def test_gain_in_decibels_not_ratio(tmp_path):
+    path = record(tmp_path / "w.txt", gain=4.0)
+    figures = run(path)
+    assert figures["gain_before_db"] == pytest.approx(12.04, abs=0.01)
+    assert figures["gain_final_db"] == pytest.approx(12.04, abs=0.01)
+
+
+def test_output_cm_error(tmp_path):
+    path = record(tmp_path / "w.txt", cm=lambda t: 0.66 if RISE1 <= t < RISE1 + 3e-6 else 0.65)
+    figures = run(path)
+    assert 3.0e-6 < figures["first_us"] <= 4.0e-6
+
+
+def test_cm_within_tolerance_passes(tmp_path):
+    path = record(tmp_path / "w.txt", cm=lambda t: 0.654 if RISE1 <= t < RISE1 + 3e-6 else 0.65)
+    assert run(path)["first_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drifting_baseline_is_not_a_gain_error(tmp_path):
+    path = record(tmp_path / "w.txt",
+                  offset=lambda t: 0.1 * math.exp(-(t - RISE1) / 8e-6) if t >= RISE1 else 0.0)
+    assert run(path)["first_us"] <= 0.25e-6
+
+
+def test_last_failure_decides_either_order(tmp_path):
+    early_gain = record(tmp_path / "a.txt",
+                        amplitude=lambda t: 0.1 if RISE1 <= t < RISE1 + 2e-6 else 0.2,
+                        cm=lambda t: 0.67 if RISE1 + 5e-6 <= t < RISE1 + 6e-6 else 0.65)
+    early_cm = record(tmp_path / "b.txt",
+                      amplitude=lambda t: 0.1 if RISE1 + 5e-6 <= t < RISE1 + 6e-6 else 0.2,
+                      cm=lambda t: 0.67 if RISE1 <= t < RISE1 + 2e-6 else 0.65)
+    for path in (early_gain, early_cm):
+        assert 6.0e-6 < run(path)["first_us"] <= 7.0e-6
+
+
+def test_moved_code_is_judged_against_the_end(tmp_path):
+    path = record(tmp_path / "w.txt", amplitude=lambda t: 0.4 if t >= RISE2 + 2e-6 else 0.2)
+    figures = run(path, final="2")
+    assert 2.0e-6 < figures["second_us"] <= 3.0e-6
+    assert figures["gain_final_db"] == pytest.approx(20 * math.log10(4.0), abs=0.01)
+
+
+def test_not_settled_gives_none(tmp_path):
+    path = record(tmp_path / "w.txt", amplitude=lambda t: 0.1 if RISE1 <= t < FALL2 else 0.2)
+    assert run(path)["first_us"] is None
+
+
+# BAD INPUT
+
+def test_missing_file(tmp_path):
+    with pytest.raises(wakeup.MeasureError):
+        run(tmp_path / "absent.txt")
+
+
+def test_garbled_line(tmp_path):
+    path = record(tmp_path / "w.txt")
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines))
+    with pytest.raises(wakeup.MeasureError):
+        run(path)
+
+
+def test_not_a_number(tmp_path):
+    path = record(tmp_path / "w.txt")
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(wakeup.MeasureError):
+        run(path)
+
+
+def test_wrong_number_of_wakes(tmp_path):
+    path = record(tmp_path / "w.txt", rises=(RISE1,), falls=(FALL1,))
+    with pytest.raises(wakeup.MeasureError):
+        run(path)
+
+
+def test_command_fails_without_figures(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "wakeup.py"), str(tmp_path / "absent.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout

@@ -31,12 +31,12 @@ Bsourcen sn 0 V = vicm - 0.025 * V(gate) * sin(2 * pi * 1e6 * time)
 
 * TIME STEP
 * Each pulse corner is a breakpoint, so the solver steps at 20 ns or less only where the
-* tone is read, and through the supply ramp, where longer steps stall the solver at the
-* decoder's latches (timestep too small).
+* tone is read, through the supply ramp and over the code change, where longer steps
+* stall the solver at the decoder's latches (timestep too small).
 Vstep0 step0 0 pulse(0 1 0.5u 20n 20n 20n 80n 69)
 Rstep0 step0 0 1k
 Vstep1 step1 0 pulse(0 1 95u 20n 20n 20n 80n 138)
-Vstep2 step2 0 pulse(0 1 150u 20n 20n 20n 80n 363)
+Vstep2 step2 0 pulse(0 1 150u 20n 20n 20n 80n 450)
 Vstep3 step3 0 pulse(0 1 186u 20n 20n 20n 80n 238)
 Rstep1 step1 0 1k
 Rstep2 step2 0 1k

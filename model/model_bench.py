@@ -177,6 +177,8 @@ Vsourcen sn 0 dc {{vicm}} ac -0.5 sin({{vicm}} {{-amplitude}} {freq:g})
 Vg0 g0 0 {{vdd*bit0}}
 Vg1 g1 0 {{vdd*bit1}}
 Vg2 g2 0 {{vdd*bit2}}
+Ven en_source 0 {{vdd}}
+Ren en_source en 100
 """
 
 
@@ -187,7 +189,7 @@ def transistor_cells(header, netlist, stdcells):
         f".include {ROOT / 'spice' / 'liavga.spice'}",
         f".include {ROOT / 'build' / 'rtl' / 'gain_decoder.spice'}",
         f".include {stdcells}",
-        "Xdut vdd 0 inp inn outp outn vocm iref g0 g1 g2 liavga",
+        "Xdut vdd 0 inp inn outp outn vocm iref g0 g1 g2 en liavga",
     ])
 
 

@@ -3,6 +3,10 @@ liavga ac: gain at 1 MHz for codes 0 to 4, steps and bandwidth
 .param code=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
+* Start the operating point with gmin stepping. Plain Newton from zero never converges
+* on this circuit, and its 100 failed iterations cost more than the stepping itself.
+.option noopiter
+
 Vdd vdd 0 {vdd}
 Vsourcep sp 0 dc {vicm} ac 0.5
 Vsourcen sn 0 dc {vicm} ac -0.5
@@ -12,6 +16,7 @@ Vg2 g2 0 {vdd*bit2}
 Ven en_source 0 {vdd}
 
 .control
+set num_threads=1
 set gt_ok = 0
 foreach code 0 1 2 3 4
   alterparam code=$code

@@ -1,11 +1,17 @@
 liavga cmfb: common-mode loop gain with the loop closed, broken at the trim-load gates
 .include loops.inc
+
+* Start the operating point with gmin stepping. Plain Newton from zero never converges
+* on this circuit, and its 100 failed iterations cost more than the stepping itself.
+.option noopiter
+
 Vjoin_servo vcx_load vcx_drive 0
 Vjoin_drain md_sense md 0
 Vjoin vctrl_load vctrl_drive 0
 Rprobe_drive vcmfb_drive probe_drive 0.001
 Rprobe_load probe_load vcmfb_load 0.001
 .control
+set num_threads=1
 ac dec 40 1k 10g
 let tv = -v(probe_drive) / v(probe_load)
 alter vprobe acmag=0

@@ -1,5 +1,10 @@
 liavga drain: loop that holds MS's drain at VOCM, broken at the + input of ms_ota
 .include loops.inc
+
+* Start the operating point with gmin stepping. Plain Newton from zero never converges
+* on this circuit, and its 100 failed iterations cost more than the stepping itself.
+.option noopiter
+
 Vjoin_servo vcx_load vcx_drive 0
 Vjoin_cmfb vcmfb_load vcmfb_drive 0
 Vjoin_replica vctrl_load vctrl_drive 0

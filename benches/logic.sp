@@ -67,6 +67,7 @@ Rg2 g2_source g2 100
 Bcode code 0 V = (V(g0_source) + 2 * V(g1_source) + 4 * V(g2_source)) / {vdd}
 
 .control
+set num_threads=1
 save code envelope
 tran 5n 660u 0 5n
 

@@ -1,6 +1,11 @@
 liavga power: mean supply power at codes 0 and 4 with a 1 MHz tone
 .include fixture.inc
 .param code=0
+
+* Start the operating point with gmin stepping. Plain Newton from zero never converges
+* on this circuit, and its 100 failed iterations cost more than the stepping itself.
+.option noopiter
+
 Vdd vdd 0 {vdd}
 Vsourcep sp 0 sin({vicm} 0.025 1meg)
 Vsourcen sn 0 sin({vicm} -0.025 1meg)
@@ -11,6 +16,7 @@ Ven en_source 0 {vdd}
 Rg2 g2_source g2 100
 
 .control
+set num_threads=1
 tran 5n 40u 0 10n
 let supply_power = -v(vdd) * i(vdd)
 meas tran power_code0 avg supply_power from=10u to=20u

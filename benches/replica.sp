@@ -1,5 +1,10 @@
 liavga replica: replica loop gain with the loop closed, broken at the OTA output
 .include loops.inc
+
+* Start the operating point with gmin stepping. Plain Newton from zero never converges
+* on this circuit, and its 100 failed iterations cost more than the stepping itself.
+.option noopiter
+
 Vjoin_servo vcx_load vcx_drive 0
 Vjoin_drain md_sense md 0
 Vjoin vcmfb_load vcmfb_drive 0

@@ -1,11 +1,17 @@
 liavga servo: gm servo loop gain with the loop closed, broken at its OTA output
 .include loops.inc
+
+* Start the operating point with gmin stepping. Plain Newton from zero never converges
+* on this circuit, and its 100 failed iterations cost more than the stepping itself.
+.option noopiter
+
 Vjoin_cmfb vcmfb_load vcmfb_drive 0
 Vjoin_replica vctrl_load vctrl_drive 0
 Vjoin_drain md_sense md 0
 Rprobe_drive vcx_drive probe_drive 0.001
 Rprobe_load probe_load vcx_load 0.001
 .control
+set num_threads=1
 op
 let tail_ua = @n.xsources.xm3.nsg13_lv_nmos[ids] * 1e6
 print tail_ua

@@ -161,6 +161,7 @@ def worst_error(model_db, transistor_db):
 # DECKS
 
 FIXTURE = """\
+.option noopiter
 Vreference reference 0 {{vdd}}
 Ireference reference iref {{iref}}
 Vocm vocm_source 0 {{vocm}}

@@ -1,4 +1,4 @@
-liavga startup: supply ramp from 0 V at code 4, both loops settling
+liavga startup: supply ramp from 0 V at code 4, both loops and the bias settling
 .include fixture.inc
 .param code=4
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
@@ -11,36 +11,73 @@ Vsourcen sn 0 {vicm}
 Vg0 g0 0 pwl(0 0 1u 0 3u {vdd*bit0})
 Vg1 g1 0 pwl(0 0 1u 0 3u {vdd*bit1})
 Vg2 g2 0 pwl(0 0 1u 0 3u {vdd*bit2})
-Ven en_source 0 pwl(0 0 1u 0 3u {vdd})
+
+* ENABLE
+* EN ramps with the supply unless enable_us gives a later edge, which then takes 10 ns.
+* The record runs 200 us past the ramp or the edge.
+.param enable_us=0
+.param enable_start={enable_us > 0 ? enable_us*1u : 1u}
+.param enable_stop={enable_us > 0 ? enable_us*1u + 10n : 3u}
+.csparam stop_time={max(enable_us*1u, 0) + 200u}
+Ven en_source 0 pwl(0 0 {enable_start} 0 {enable_stop} {vdd})
 
 .control
 set num_threads=1
-tran 20n 200u 0 50n
+let stop = stop_time
+let final_start = stop - 10u
+tran 50n $&stop 0 200n
+
+* FINAL VALUES
 let vcm = (v(outp) + v(outn)) / 2
 let vctrl = v(xdut.vctrl)
+let gate_p = v(xdut.xcore.gp) - v(xdut.vg)
+let gate_n = v(xdut.xcore.gn) - v(xdut.vg)
+let source = v(xdut.rs) - (v(xdut.s1) + v(xdut.s2)) / 2
 let supply = v(vdd)
-meas tran supply_final avg supply from=190u to=200u
-let supply_90 = 0.9 * supply_final
-meas tran t90 when supply=supply_90 rise=1
-meas tran vcm_final avg vcm from=190u to=200u
-meas tran vctrl_final avg vctrl from=190u to=200u
-meas tran vocm_final avg v(vocm) from=190u to=200u
+let enable = v(en)
 let split = v(xdut.ta) - v(xdut.tb)
-meas tran split_final avg split from=190u to=200u
+meas tran supply_final avg supply from=$&final_start to=$&stop
+meas tran vcm_final avg vcm from=$&final_start to=$&stop
+meas tran vctrl_final avg vctrl from=$&final_start to=$&stop
+meas tran gate_p_final avg gate_p from=$&final_start to=$&stop
+meas tran gate_n_final avg gate_n from=$&final_start to=$&stop
+meas tran source_final avg source from=$&final_start to=$&stop
+meas tran vocm_final avg v(vocm) from=$&final_start to=$&stop
+meas tran split_final avg split from=$&final_start to=$&stop
+
+* START
+* The later of the supply and EN reaching 90 % of the final supply.
+let level_90 = 0.9 * supply_final
+meas tran supply_90 when supply=level_90 rise=1
+meas tran enable_90 when enable=level_90 rise=1
+let t_start = max(supply_90, enable_90)
 
 * SETTLING
-* Each error crosses 5 mV for the last time when its loop has settled.
+* Each error crosses 5 mV for the last time when its node has settled.
 let cm_error = abs(vcm - vcm_final)
 let vctrl_error = abs(vctrl - vctrl_final)
+let gate_p_error = abs(gate_p - gate_p_final)
+let gate_n_error = abs(gate_n - gate_n_final)
+let source_error = abs(source - source_final)
 meas tran cm_settled when cm_error=5m cross=last
 meas tran vctrl_settled when vctrl_error=5m cross=last
+meas tran gate_p_settled when gate_p_error=5m cross=last
+meas tran gate_n_settled when gate_n_error=5m cross=last
+meas tran source_settled when source_error=5m cross=last
+let cm_us = (cm_settled - t_start) * 1e6
+let vctrl_us = (vctrl_settled - t_start) * 1e6
+let gate_p_us = (gate_p_settled - t_start) * 1e6
+let gate_n_us = (gate_n_settled - t_start) * 1e6
+let source_us = (source_settled - t_start) * 1e6
+print cm_us vctrl_us gate_p_us gate_n_us source_us
 
+* REGULATION AT THE END
 let cm_error_mv = (vcm_final - vocm_final) * 1000
 let ota_split_mv = split_final * 1000
 let vctrl_headroom_mv = (supply_final - vctrl_final) * 1000
 print cm_error_mv ota_split_mv vctrl_headroom_mv
 if abs(cm_error_mv) < 20 & abs(ota_split_mv) < 5 & vctrl_headroom_mv > 50
-  let settle_us = (max(cm_settled, vctrl_settled) - t90) * 1e6
+  let settle_us = max(max(max(cm_us, vctrl_us), max(gate_p_us, gate_n_us)), source_us)
   print settle_us
 else
   echo "startup: a loop does not regulate at the end, so no settling time is given"

@@ -2,32 +2,49 @@ liavga function: supply ramp, 1 MHz tone, codes 0 to 4 stepped on the pins
 .include fixture.inc
 .param code=0
 
-* SUPPLY RAMP AND TONE
-* 0.1 Vppd differential in, so code 4 gives about 0.4 Vppd out.
+* SUPPLY RAMP
 Vdd vdd 0 pwl(0 0 5u {vdd})
-Vsourcep sp 0 sin({vicm} 0.025 1meg)
-Vsourcen sn 0 sin({vicm} -0.025 1meg)
+Ven en_source 0 pwl(0 0 5u {vdd})
 
 * CODE PINS
-* Each code dwells 25 us, long enough for VCTRL to recover from the charge shared
-* with a newly enabled group.
-Vg0 g0_source 0 pwl(0 0 70u 0 70.001u {vdd} 95u {vdd} 95.001u 0 120u 0 120.001u {vdd} 145u {vdd} 145.001u 0)
-Vg1 g1_source 0 pwl(0 0 95u 0 95.001u {vdd} 145u {vdd} 145.001u 0)
-Vg2 g2_source 0 pwl(0 0 145u 0 145.001u {vdd})
-Ven en_source 0 pwl(0 0 5u {vdd})
+* Code 0 is held until 100 us after the supply's 90 % point, the start-up row's limit, so
+* the gate bias has settled before it is read. Each later code dwells 25 us, long enough
+* for VCTRL to recover from the charge shared with a newly enabled group.
+Vg0 g0_source 0 pwl(0 0 110u 0 110.001u {vdd} 135u {vdd} 135.001u 0 160u 0 160.001u {vdd} 185u {vdd} 185.001u 0)
+Vg1 g1_source 0 pwl(0 0 135u 0 135.001u {vdd} 185u {vdd} 185.001u 0)
+Vg2 g2_source 0 pwl(0 0 185u 0 185.001u {vdd})
 Rg0 g0_source g0 100
 Rg1 g1_source g1 100
 Rg2 g2_source g2 100
 
+* TONE
+* 0.1 Vppd differential in, so code 4 gives about 0.4 Vppd out. The tone is on for the
+* last 3 us of each code and read over its last 2 us, so the solver can take long steps
+* in between. It starts at a peak (a cosine) to avoid leaving a DC step on the coupling
+* capacitors, which would decay through the 1 Mohm gate bias across the window.
+Vgate tone_gate 0 pwl(0 0 105u 0 105.001u 1 108u 1 108.001u 0 130u 0 130.001u 1 133u 1 133.001u 0
++ 155u 0 155.001u 1 158u 1 158.001u 0 180u 0 180.001u 1 183u 1 183.001u 0 205u 0 205.001u 1)
+Bsourcep sp 0 V = {vicm} + 0.025 * v(tone_gate) * cos(2 * pi * 1e6 * time)
+Bsourcen sn 0 V = {vicm} - 0.025 * v(tone_gate) * cos(2 * pi * 1e6 * time)
+
+* STEP CONTROL
+* A 4 MHz tone into a dummy RC, on with the measured tone, holds the time step near 9 ns
+* in the windows, so the peaks are resolved. A tran tmax would hold it there everywhere.
+Bpace pace 0 V = v(tone_gate) * sin(2 * pi * 4e6 * time)
+Rpace pace pace_rc 1k
+Cpace pace_rc 0 1p
+
 .control
-tran 5n 170u 0 5n
+set num_threads=1
+save sp sn outp outn vocm
+tran 20n 208u 0 1u
 let vin = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 set codes_ok = 0
 foreach code 0 1 2 3 4
-  let stop = 70e-6 + 25e-6 * $code
-  let start = stop - 5e-6
+  let stop = 108e-6 + 25e-6 * $code
+  let start = stop - 2e-6
   meas tran out_pp_$code pp vout from=$&start to=$&stop
   meas tran in_pp_$code pp vin from=$&start to=$&stop
   meas tran cm_$code avg vcm from=$&start to=$&stop

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 COLUMNS = 4
+PERIODS = 4
 SAMPLES_PER_PERIOD = 1024
 MIN_POINTS_PER_PERIOD = 20
 MIN_FUNDAMENTAL = 1e-3
@@ -133,7 +134,7 @@ def main(argv=None):
         description="HD3 of the differential output from the ngspice wrdata file hd3.txt")
     parser.add_argument("path", nargs="?", help="wrdata file, default $SIGNOFF_DIR/hd3.txt")
     parser.add_argument("--freq", type=float, default=2e6)
-    parser.add_argument("--periods", type=int, default=8)
+    parser.add_argument("--periods", type=int, default=PERIODS)
     parser.add_argument("--ripple-freq", type=float, default=None)
     parser.add_argument("--target-ppd", type=float, default=TARGET_PPD)
     parser.add_argument("--tolerance", type=float, default=TOLERANCE)

@@ -129,6 +129,16 @@ def test_startup_transient_outside_window():
     assert results["vctrl_ripple_mv"] == pytest.approx(3.0, rel=0.02)
 
 
+def test_default_window_is_last_four_periods(tmp_path):
+    # The bench records 3 us, 2 periods of lead-in and the 4 periods that are read.
+    t = uneven_time(periods=6)
+    lead = np.where(t < 2 * PERIOD, 0.05 * np.sin(3 * OMEGA * t), 0.0)
+    v = signal(t, a3=dbc_amplitude(-46)) + lead
+    result = run(write_wrdata(tmp_path / "hd3.txt", t, v, ripple(t)))
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["hd3_dbc"] == pytest.approx(-46, abs=0.1)
+
+
 def test_coarse_steps_varying_with_signal():
     # Steps shrink where the signal is steep, as in ngspice; 50 points per period.
     phase = np.linspace(0, 10 * 2 * np.pi, 501)
@@ -256,15 +266,15 @@ def test_wrong_column_count(tmp_path, good_lines):
 
 
 def test_too_short(tmp_path):
-    t = uneven_time(periods=7.5)
+    t = uneven_time(periods=3.5)
     path = write_wrdata(tmp_path / "hd3.txt", t, signal(t, a3=1e-3), ripple(t))
-    assert_fails(run(path), "need 8")
+    assert_fails(run(path), "need 4")
 
 
 def test_too_few_points(tmp_path):
     t = np.linspace(0, 10 * PERIOD, 101)
     path = write_wrdata(tmp_path / "hd3.txt", t, signal(t, a3=1e-3), ripple(t))
-    assert_fails(run(path), "points in the last 8 periods")
+    assert_fails(run(path), "points in the last 4 periods")
 
 
 @pytest.mark.parametrize("column", [0, 1, 3])

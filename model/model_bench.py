@@ -21,7 +21,7 @@ TOLERANCE = 0.05                    # reached output against TARGET_PPD
 CUBIC_CODE = 0                      # code whose tones give a3
 SETTLE = 1e-6
 PERIODS = 2
-MAX_STEP = 5e-9
+MAX_STEP = 1e-8
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 

@@ -72,7 +72,10 @@ fast_hot_low.
 The fitted a3 is small and negative at every corner, which means a slight expansion. At 0.4 Vppd
 the HD3 of code 0 is -58 dBc or lower, and at fast_hot_low it passes through a null, so there
 a3 comes mostly from the 0.2 Vppd tone. The whole bench takes six transistor transients of 3 us
-and one AC run of five codes, about 1.5 to 2.5 minutes a corner.
+and one AC run of five codes. Those run times were measured with a 5 ns step and with plain
+Newton tried before gmin stepping at each operating point. With a 10 ns step (100 points a
+period) and gmin stepping at once, the bench takes 41 s of CPU at slow_cold, and its figures
+there moved by less than 1e-4 dB (a3 by 0.07 %).
 
 ## Records
 

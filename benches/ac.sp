@@ -1,7 +1,5 @@
 liavga ac: gain at 1 MHz for codes 0 to 4, steps and bandwidth
 .include fixture.inc
-.param code=0
-.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * Start the operating point with gmin stepping. Plain Newton from zero never converges
 * on this circuit, and its 100 failed iterations cost more than the stepping itself.
@@ -10,17 +8,26 @@ liavga ac: gain at 1 MHz for codes 0 to 4, steps and bandwidth
 Vdd vdd 0 {vdd}
 Vsourcep sp 0 dc {vicm} ac 0.5
 Vsourcen sn 0 dc {vicm} ac -0.5
-Vg0 g0 0 {vdd*bit0}
-Vg1 g1 0 {vdd*bit1}
-Vg2 g2 0 {vdd*bit2}
+Vg0 g0 0 0
+Vg1 g1 0 0
+Vg2 g2 0 0
 Ven en_source 0 {vdd}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
 set gt_ok = 0
 foreach code 0 1 2 3 4
-  alterparam code=$code
-  reset
+
+  * CODE PINS
+  * Set by alter, which keeps the parsed circuit, where alterparam and reset would read
+  * the whole netlist again for each code.
+  let level0 = supply * ($code % 2)
+  let level1 = supply * (floor($code / 2) % 2)
+  let level2 = supply * floor($code / 4)
+  alter vg0 dc = $&level0
+  alter vg1 dc = $&level1
+  alter vg2 dc = $&level2
   op
 
   * GROUP GATES

@@ -17,7 +17,7 @@ Rg2 g2_source g2 100
 
 .control
 set num_threads=1
-tran 5n 40u 0 10n
+tran 5n 40u 0 50n
 let supply_power = -v(vdd) * i(vdd)
 meas tran power_code0 avg supply_power from=10u to=20u
 meas tran power_code4 avg supply_power from=30u to=40u

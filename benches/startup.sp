@@ -64,11 +64,12 @@ meas tran vctrl_settled when vctrl_error=5m cross=last
 meas tran gate_p_settled when gate_p_error=5m cross=last
 meas tran gate_n_settled when gate_n_error=5m cross=last
 meas tran source_settled when source_error=5m cross=last
-let cm_us = (cm_settled - t_start) * 1e6
-let vctrl_us = (vctrl_settled - t_start) * 1e6
-let gate_p_us = (gate_p_settled - t_start) * 1e6
-let gate_n_us = (gate_n_settled - t_start) * 1e6
-let source_us = (source_settled - t_start) * 1e6
+* A node already settled at the start counts as 0.
+let cm_us = max(cm_settled - t_start, 0) * 1e6
+let vctrl_us = max(vctrl_settled - t_start, 0) * 1e6
+let gate_p_us = max(gate_p_settled - t_start, 0) * 1e6
+let gate_n_us = max(gate_n_settled - t_start, 0) * 1e6
+let source_us = max(source_settled - t_start, 0) * 1e6
 print cm_us vctrl_us gate_p_us gate_n_us source_us
 
 * REGULATION AT THE END

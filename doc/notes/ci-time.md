@@ -1,0 +1,82 @@
+# CI over its time
+
+A clean-clone run of `.ci/run` took 32 minutes on 8 cores, 28 of them in the simulations of
+`signoff/liavga.toml`, against 20 minutes. A later machine may have 2 cores, so the CPU time
+of the whole run counts as well as its longest bench.
+
+Most of the time went to three things:
+
+- `function` and `hd3` held the time step with the tmax of `tran` (5 ns over 170 us, and 1 ns
+  over two 6 us records), so each step was that short everywhere, not only where the tone
+  was read.
+- Every operating point of the biased amplifier first spent 100 Newton iterations that never
+  converge (`operating-point-newton.md`). The ac bench solves ten of them per run, and it runs
+  81 times in CI (corners, 60 mismatch samples and the reruns of two planted faults).
+- The model bench stepped its transistor tones at 5 ns.
+
+## Fixes
+
+- `function` gates its tone on for the last 3 us of each code only, and a 4 MHz tone into a
+  dummy RC, on with it, keeps the step near 9 ns in those windows. Without it the solver
+  took about 15 points a period there, and the input's peak-to-peak read 0.45 % low. Between
+  the windows it takes long steps. Code 0 is now read after the start-up limit
+  (`function-before-bias-settled.md`).
+- `hd3` takes 1.5 us for its drive correction and 3 us for the measured record, at a 4 ns step,
+  and `measure/hd3.py` reads the last 4 periods by default (`hd3-tone-start.md`).
+- `startup` steps at 200 ns at most. At slow_cold its settle times differ by less than 5 ns
+  from a run at 50 ns.
+- `.option noopiter` in every deck that solves an operating point of the biased amplifier,
+  and in the model bench's decks.
+- `ac` sets its code pins by `alter`, so the netlist is read once per run, not once per code.
+- `power` steps at 50 ns at most (its figure is unchanged to five digits), and the model bench
+  at 10 ns.
+
+No row, corner or sample was dropped, and no limit was changed.
+
+## Times
+
+CPU seconds of one run at the slowest corner we found, from `/usr/bin/time` around
+`signoff sim signoff/liavga.toml BENCH --corner C -j 1` with the core extracted (so each
+figure holds signoff's own start-up as well), times the runs that CI makes:
+
+| bench | runs in CI | before, s a run | before, CPU min | after, s a run | after, CPU min |
+|---|---|---|---|---|---|
+| function | 7 | 416 | 48.5 | 42.7 | 5.0 |
+| hd3 | 14 | 176 | 41.1 | 22.0 | 5.1 |
+| startup | 7 | 47.1 | 5.5 | 14.9 | 1.7 |
+| ac, corners | 7 | 41.6 | 4.9 | 9.9 | 1.2 |
+| ac, mismatch samples | 60 | 42.6 | 42.6 | 11.0 | 11.0 |
+| ac, planted faults | 14 | 41.6 | 9.7 | 9.9 | 2.3 |
+| cmfb | 35 | 11.7 | 6.8 | 4.7 | 2.7 |
+| replica, corners and codes | 35 | 14.1 | 8.2 | 5.5 | 3.2 |
+| replica, mismatch samples | 60 | 15.5 | 15.5 | 7.2 | 7.2 |
+| servo | 14 | 12.2 | 2.8 | 5.3 | 1.2 |
+| drain | 14 | 14.4 | 3.4 | 5.7 | 1.3 |
+| noise | 7 | 10.2 | 1.2 | 3.5 | 0.4 |
+| offset, samples | 30 | 10.0 | 5.0 | 2.6 | 1.3 |
+| psrr, samples | 30 | 5.0 | 2.5 | 2.1 | 1.1 |
+| power | 1 | 62.3 | 1.0 | 14.0 | 0.2 |
+| model | 7 | 93 | 10.8 | 34.7 | 4.0 |
+| logic (and its fault), reset, magic_drc, flow | 5 | 56 in all | 0.9 | 49 in all | 0.8 |
+| total | | | 210 | | 50 |
+
+The model bench's time before is with its EN pin mended (`model-bench-en-pin.md`), as it did
+not run at all before that. The seconds of the samples are half of a two-sample run.
+
+The whole `signoff run signoff/liavga.toml --only spec -j 3` after the fixes (every row,
+corner and sample, faults aside) took 36 CPU minutes, 35 of them in ngspice, and 12.3 minutes
+on 3 cores of a machine that other jobs were loading. Its longest runs are `function` (44 s)
+and the flow (about 40 s). `signoff run signoff/vga_core.toml -j 3` took 3.5 CPU minutes
+(86 s on 3 cores, 3.2 minutes of it in the units bench), and the tests 40 CPU seconds.
+
+From these we estimate the whole `.ci/run` at about 12 minutes on 8 cores (before 32), and
+about 25 minutes on 2 cores (before about 110), taking the three planted faults to run one
+after another in about 3 minutes and the tool install and builds at 1 to 2 minutes. We did
+not run `.ci/run` itself.
+
+## Benches to come
+
+A transient from a supply ramp costs its number of steps, about 20 ms each on the extracted
+amplifier. Give `tran` a tstep and tmax no shorter than the slowest edge that must be seen,
+hold a short step only where a tone is read, and start operating points with
+`.option noopiter`.

@@ -1,6 +1,11 @@
 liavga power: mean supply power at codes 0 and 4 with a 1 MHz tone
 .include fixture.inc
 .param code=0
+
+* Start the operating point with gmin stepping. Plain Newton from zero never converges
+* on this circuit, and its 100 failed iterations cost more than the stepping itself.
+.option noopiter
+
 Vdd vdd 0 {vdd}
 Vsourcep sp 0 sin({vicm} 0.025 1meg)
 Vsourcen sn 0 sin({vicm} -0.025 1meg)
@@ -11,7 +16,8 @@ Ven en_source 0 {vdd}
 Rg2 g2_source g2 100
 
 .control
-tran 5n 40u 0 10n
+set num_threads=1
+tran 5n 40u 0 50n
 let supply_power = -v(vdd) * i(vdd)
 meas tran power_code0 avg supply_power from=10u to=20u
 meas tran power_code4 avg supply_power from=30u to=40u

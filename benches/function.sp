@@ -3,16 +3,20 @@ liavga function: supply ramp, 1 MHz tone, codes 0 to 4 stepped on the pins
 .param code=0
 
 * SUPPLY RAMP
+* Pulse corners are breakpoints, for 20 ns steps through the ramp, where longer steps stall
+* the solver at the decoder's latches.
 Vdd vdd 0 pwl(0 0 5u {vdd})
 Ven en_source 0 pwl(0 0 5u {vdd})
+Vstep0 step0 0 pulse(0 1 0 20n 20n 20n 80n 100)
+Rstep0 step0 0 1k
 
 * CODE PINS
 * Code 0 is held until 100 us after the supply's 90 % point, the start-up row's limit, so
 * the gate bias has settled before it is read. Each later code dwells 25 us, long enough
 * for VCTRL to recover from the charge shared with a newly enabled group.
-Vg0 g0_source 0 pwl(0 0 110u 0 110.001u {vdd} 135u {vdd} 135.001u 0 160u 0 160.001u {vdd} 185u {vdd} 185.001u 0)
-Vg1 g1_source 0 pwl(0 0 135u 0 135.001u {vdd} 185u {vdd} 185.001u 0)
-Vg2 g2_source 0 pwl(0 0 185u 0 185.001u {vdd})
+Vg0 g0_source 0 pwl(0 0 110u 0 110.02u {vdd} 135u {vdd} 135.02u 0 160u 0 160.02u {vdd} 185u {vdd} 185.02u 0)
+Vg1 g1_source 0 pwl(0 0 135u 0 135.02u {vdd} 185u {vdd} 185.02u 0)
+Vg2 g2_source 0 pwl(0 0 185u 0 185.02u {vdd})
 Rg0 g0_source g0 100
 Rg1 g1_source g1 100
 Rg2 g2_source g2 100

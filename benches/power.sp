@@ -11,7 +11,7 @@ Vsourcep sp 0 sin({vicm} 0.025 1meg)
 Vsourcen sn 0 sin({vicm} -0.025 1meg)
 Vg0 g0 0 0
 Vg1 g1 0 0
-Vg2 g2_source 0 pwl(0 0 20u 0 20.001u {vdd})
+Vg2 g2_source 0 pwl(0 0 20u 0 20.02u {vdd})
 Ven en_source 0 {vdd}
 Rg2 g2_source g2 100
 

@@ -14,12 +14,23 @@ Vg2 g2 0 pwl(0 0 1u 0 3u {vdd*bit2})
 
 * ENABLE
 * EN ramps with the supply unless enable_us gives a later edge, which then takes 10 ns.
-* The record runs 200 us past the ramp or the edge.
+* Its driver sits on the same rail, so an edge inside the ramp reaches only the supply of
+* that moment and follows it up. The record runs 200 us past the ramp or the edge.
 .param enable_us=0
 .param enable_start={enable_us > 0 ? enable_us*1u : 1u}
 .param enable_stop={enable_us > 0 ? enable_us*1u + 10n : 3u}
+.param enable_level={min(vdd, vdd*(enable_stop - 1u)/2u)}
+.param enable_end={max(3u, enable_stop + 10n)}
 .csparam stop_time={max(enable_us*1u, 0) + 200u}
-Ven en_source 0 pwl(0 0 {enable_start} 0 {enable_stop} {vdd})
+Ven en_source 0 pwl(0 0 {enable_start} 0 {enable_stop} {enable_level} {enable_end} {vdd})
+
+* TIME STEP
+* Pulse corners are breakpoints: 20 ns steps through the ramp and around EN's edge, where
+* longer steps stall the solver at the decoder's latches.
+Vstep0 step0 0 pulse(0 1 0.5u 20n 20n 20n 80n 69)
+Vstep1 step1 0 pulse(0 1 {enable_start + 0.5u} 20n 20n 20n 80n 69)
+Rstep0 step0 0 1k
+Rstep1 step1 0 1k
 
 .control
 set num_threads=1

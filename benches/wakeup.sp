@@ -15,9 +15,9 @@ Vdd vdd 0 pwl(0 0 1u 0 3u {vdd})
 Ven en_source 0 pwl(0 0 1u 0 3u {vdd} {fall1} {vdd} {fall1+2n} 0 {rise1} 0 {rise1+2n} {vdd}
 + {fall2} {vdd} {fall2+2n} 0 {rise2} 0 {rise2+2n} {vdd} {fall3} {vdd} {fall3+2n} 0
 + {rise3} 0 {rise3+2n} {vdd})
-Vg0 g0_source 0 pwl(0 0 1u 0 3u {vdd*bit0} {code_change} {vdd*bit0} {code_change+2n} {vdd*obit0})
-Vg1 g1_source 0 pwl(0 0 1u 0 3u {vdd*bit1} {code_change} {vdd*bit1} {code_change+2n} {vdd*obit1})
-Vg2 g2_source 0 pwl(0 0 1u 0 3u {vdd*bit2} {code_change} {vdd*bit2} {code_change+2n} {vdd*obit2})
+Vg0 g0_source 0 pwl(0 0 1u 0 3u {vdd*bit0} {code_change} {vdd*bit0} {code_change+20n} {vdd*obit0})
+Vg1 g1_source 0 pwl(0 0 1u 0 3u {vdd*bit1} {code_change} {vdd*bit1} {code_change+20n} {vdd*obit1})
+Vg2 g2_source 0 pwl(0 0 1u 0 3u {vdd*bit2} {code_change} {vdd*bit2} {code_change+20n} {vdd*obit2})
 Rg0 g0_source g0 100
 Rg1 g1_source g1 100
 Rg2 g2_source g2 100

@@ -34,14 +34,14 @@ pair's own transistor term.
 | cell | kind | contents |
 |---|---|---|
 | `vga_core` | xschem, typed out by `xschem/make_vga_core.py`; drawn in `layout/vga_core.tcl` | M1/M2, coupling capacitors and gate bias, units in groups T0..T4, replica and RREF with lift resistors, RL, MS, MSN, RX and RG |
-| `vga_sources` | xschem | split tails M3/M4 on VBT, fixed and trim PMOS loads, their bias from the tails, MS's feed |
-| `cmfb_amp` | xschem | NMOS pair comparing VCMS with VOCM, diode on the VOCM side driving the trim loads |
-| `replica_ota` | xschem | five-transistor OTA, TA on the diode side, 20 pF on VCTRL |
-| `gm_servo` | hand-written SPICE (`spice/gm_servo.spice`) | master pair at an eighth of M1 with an rppd step at its gates, comparison current, tail bias VBT |
-| `ms_ota` | xschem | symmetrical OTA that holds MS's drain MD at VOCM by driving VG, 5.4 pF from VG to MD |
-| `servo_ota` | xschem | five-transistor OTA of the gm servo, 4 pF on its output VCX (the servo adds 8 pF to VDD) |
-| `gate_drivers` | xschem | inverters supplied from VCTRL; GT0's input tied low |
-| `bias_mirror` | xschem | stacked 10 uA reference diode, VBN filter, cascoded PMOS reference, replica and RX branch currents |
+| `vga_sources` | xschem | split tails M3/M4 on VBT, fixed and trim PMOS loads, their bias from the tails, MS's feed (joined to MD on RUN); outputs to VSS in power-down |
+| `cmfb_amp` | xschem | NMOS pair comparing VCMS with VOCM, diode on the VOCM side driving the trim loads; tail opened and trims off in power-down |
+| `replica_ota` | xschem | five-transistor OTA, TA on the diode side, 20 pF on VCTRL; tail and mirror opened until RUN, so VCTRL is held |
+| `gm_servo` | hand-written SPICE (`spice/gm_servo.spice`) | master pair at an eighth of M1 with an rppd step at its gates, comparison current, tail bias VBT; switched top, sinks and MX's source, VBT to VSS in power-down |
+| `ms_ota` | xschem | symmetrical OTA that holds MS's drain MD at VOCM by driving VG, 5.4 pF from VG to MD; until RUN it holds VG, clamps MD to VOCM and opens MS's drain (MDS); the start-up aid raises MD while VG is low |
+| `servo_ota` | xschem | five-transistor OTA of the gm servo, 4 pF on its output VCX (the servo adds 8 pF to VDD); tail and mirror opened until RUN, so VCX is held |
+| `gate_drivers` | xschem | inverters supplied from VCTRL, with stacked sinks; GT0's input tied low |
+| `bias_mirror` | xschem | stacked 10 uA reference diode, VBN filter, cascoded PMOS reference, replica and RX branch currents; IREF shunted and VBN, VBP at the rails in power-down; RUN, about 1 us after EN |
 | `gain_decoder` | SystemVerilog, mapped by yosys to kit cells | G[2:0] to active-low thermometer ENB[4:1], codes 5 to 7 clamp to 12 dB, held in latches while EN is low; PD and PD_B from EN |
 | `liavga` | hand-written SPICE (`spice/liavga.spice`) | the top level with estimated wire loads on the bias nets |
 | `liavga_va` | Verilog-A (`model/liavga.va`), compiled by OpenVAF | the behavioural model: gain per code, one pole, an input-referred cubic term, outputs at VSS in power-down with a first-order wake |
@@ -56,8 +56,9 @@ the committed sheet equal to a fresh run. The other sheets are sources, edited i
 | INP, INN | input, AC coupled (high-pass about 20 kHz), any common mode |
 | OUTP, OUTN | output, 0.4 Vppd differential into 1 pF each, common mode at VOCM |
 | VOCM | output common-mode reference, 0.65 V, gate input |
-| IREF | 10 uA reference current into the IP |
-| G0, G1, G2 | gain code, CMOS levels at VDD, G0 is the LSB |
+| IREF | 10 uA reference current into the IP; shunted to VSS in power-down (a few mV) |
+| G0, G1, G2 | gain code, CMOS levels at VDD, G0 is the LSB; held while EN is low, taken when EN rises |
+| EN | enable, CMOS levels at VDD, active high; low is power-down |
 
 ## Results
 

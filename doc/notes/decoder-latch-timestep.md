@@ -2,11 +2,13 @@
 
 Once the decoder held its enables in latches (sg13g2_dlhq_1), transients stopped with
 "timestep too small, trouble with node xdut.enb1": at the end of the supply ramp at tt and
-slow_cold with steps of up to 100 or 500 ns, and at ff_cold_wcs when the code pins moved
-while EN was low. The same deck ran through with `gmin=1e-10`, and through the ramp with
-steps held at 20 ns.
+slow_cold with steps of up to 100 or 500 ns, and at ff_cold_wcs, -40 C, 1 ns after the
+code pins moved (2 ns edges) while EN was low. Through the ramp, `gmin=1e-10` or steps held
+at 20 ns let the deck run on. The code change needed its edges slowed to 20 ns; `gmin` and
+a tighter `abstol` did not help there.
 
 `gmin=1e-10` is now among the [spice] options of the main configuration. It did not move
 the power-down current, the smallest current that a row reads: 1.747657 uA at fast_hot with
 it and 1.747659 uA without (powerdown deck, one run each).
-The wakeup bench also keeps 20 ns steps through the ramp.
+The benches with a supply ramp keep 20 ns steps through it, and every code pin has
+20 ns edges.

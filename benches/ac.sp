@@ -14,10 +14,19 @@ Vg2 g2 0 0
 Ven en_source 0 {vdd}
 .csparam supply={vdd}
 
+* CODES
+* The mismatch rows read codes 0 and 4 only, and set end_codes to solve just those two.
+.param end_codes=0
+.csparam end_codes={end_codes}
+
 .control
 set num_threads=1
 set gt_ok = 0
-foreach code 0 1 2 3 4
+set codes = ( 0 1 2 3 4 )
+if end_codes = 1
+  set codes = ( 0 4 )
+end
+foreach code $codes
 
   * CODE PINS
   * Set by alter, which keeps the parsed circuit, where alterparam and reset would read
@@ -63,11 +72,13 @@ foreach code 0 1 2 3 4
   end
 end
 
-let step1_db = $gain1 - $gain0
-let step2_db = $gain2 - $gain1
-let step3_db = $gain3 - $gain2
-let step4_db = $gain4 - $gain3
-let gates_ok = $gt_ok
-print step1_db step2_db step3_db step4_db gates_ok
+if end_codes = 0
+  let step1_db = $gain1 - $gain0
+  let step2_db = $gain2 - $gain1
+  let step3_db = $gain3 - $gain2
+  let step4_db = $gain4 - $gain3
+  let gates_ok = $gt_ok
+  print step1_db step2_db step3_db step4_db gates_ok
+end
 .endc
 .end

@@ -2,6 +2,11 @@ liavga function: supply ramp, 1 MHz tone, codes 0 to 4 stepped on the pins
 .include fixture.inc
 .param code=0
 
+* KLU factors this circuit's matrix about 20 times faster than the default solver, which
+* counts over the thousands of steps of a transient. The operating-point benches keep the
+* default, under which their gmin stepping converges more often.
+.option klu
+
 * SUPPLY RAMP
 * Pulse corners are breakpoints, for 20 ns steps through the ramp, where longer steps stall
 * the solver at the decoder's latches.
@@ -20,6 +25,17 @@ Vg2 g2_source 0 pwl(0 0 185u 0 185.02u {vdd})
 Rg0 g0_source g0 100
 Rg1 g1_source g1 100
 Rg2 g2_source g2 100
+
+* Pulse corners hold 20 ns steps over each code change, where longer steps into the edge
+* stall the solver at the decoder's latches.
+Vstep1 step1 0 pulse(0 1 109.5u 20n 20n 20n 80n 13)
+Vstep2 step2 0 pulse(0 1 134.5u 20n 20n 20n 80n 13)
+Vstep3 step3 0 pulse(0 1 159.5u 20n 20n 20n 80n 13)
+Vstep4 step4 0 pulse(0 1 184.5u 20n 20n 20n 80n 13)
+Rstep1 step1 0 1k
+Rstep2 step2 0 1k
+Rstep3 step3 0 1k
+Rstep4 step4 0 1k
 
 * TONE
 * 0.1 Vppd differential in, so code 4 gives about 0.4 Vppd out. The tone is on for the

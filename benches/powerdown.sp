@@ -3,6 +3,11 @@ liavga powerdown: supply current and bias levels with EN held low from the suppl
 .param code=4
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
+* KLU factors this circuit's matrix about 20 times faster than the default solver, which
+* counts over the thousands of steps of a transient. The operating-point benches keep the
+* default, under which their gmin stepping converges more often.
+.option klu
+
 * SUPPLY RAMP
 * EN stays low from the start, so the core is never enabled. The tone keeps running, as it
 * would from a receiver's front end.
@@ -13,6 +18,11 @@ Vg0 g0 0 pwl(0 0 1u 0 3u {vdd*bit0})
 Vg1 g1 0 pwl(0 0 1u 0 3u {vdd*bit1})
 Vg2 g2 0 pwl(0 0 1u 0 3u {vdd*bit2})
 Ven en_source 0 0
+
+* Pulse corners are breakpoints, for 20 ns steps through the ramp, where longer steps stall
+* the solver at the decoder's latches.
+Vstep0 step0 0 pulse(0 1 0.5u 20n 20n 20n 80n 69)
+Rstep0 step0 0 1k
 
 .control
 set num_threads=1

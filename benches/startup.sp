@@ -3,6 +3,11 @@ liavga startup: supply ramp from 0 V at code 4, both loops and the bias settling
 .param code=4
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
+* KLU factors this circuit's matrix about 20 times faster than the default solver, which
+* counts over the thousands of steps of a transient. The operating-point benches keep the
+* default, under which their gmin stepping converges more often.
+.option klu
+
 * SUPPLY RAMP
 * The code pins ramp with the supply, as a CMOS driver on the same rail would.
 Vdd vdd 0 pwl(0 0 1u 0 3u {vdd})
@@ -15,13 +20,13 @@ Vg2 g2 0 pwl(0 0 1u 0 3u {vdd*bit2})
 * ENABLE
 * EN ramps with the supply unless enable_us gives a later edge, which then takes 10 ns.
 * Its driver sits on the same rail, so an edge inside the ramp reaches only the supply of
-* that moment and follows it up. The record runs 200 us past the ramp or the edge.
+* that moment and follows it up. The record runs 130 us past the ramp or the edge.
 .param enable_us=0
 .param enable_start={enable_us > 0 ? enable_us*1u : 1u}
 .param enable_stop={enable_us > 0 ? enable_us*1u + 10n : 3u}
 .param enable_level={min(vdd, vdd*(enable_stop - 1u)/2u)}
 .param enable_end={max(3u, enable_stop + 10n)}
-.csparam stop_time={max(enable_us*1u, 0) + 200u}
+.csparam stop_time={max(enable_us*1u, 0) + 130u}
 Ven en_source 0 pwl(0 0 {enable_start} 0 {enable_stop} {enable_level} {enable_end} {vdd})
 
 * TIME STEP
@@ -36,7 +41,7 @@ Rstep1 step1 0 1k
 set num_threads=1
 let stop = stop_time
 let final_start = stop - 10u
-tran 50n $&stop 0 200n
+tran 50n $&stop 0 500n
 
 * FINAL VALUES
 let vcm = (v(outp) + v(outn)) / 2

@@ -5,49 +5,62 @@ liavga wakeup: gain and output CM after EN rises from a held power-down, under a
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 .param obit0={other-2*floor(other/2)} obit1={floor(other/2)-2*floor(other/4)} obit2={floor(other/4)}
 
+* Start the operating point with gmin stepping. Plain Newton from zero never converges
+* on this circuit, and its 100 failed iterations cost more than the stepping itself.
+.option noopiter
+
+* KLU factors this circuit's matrix about 20 times faster than the default solver, which
+* counts over the thousands of steps of a transient. The operating-point benches keep the
+* default, under which their gmin stepping converges more often.
+.option klu
+
 * SEQUENCE
-* Start-up from the supply ramp with EN high, then three power-downs: 50 us at this code,
-* 1 us, and 12 us with the code pins moved to the other end code while asleep. The tone is
-* gated on only where the gain is read, so the solver takes long steps elsewhere.
-.param fall1=104u rise1=154u fall2=166u rise2=167u
-.param fall3=178u code_change=181u rise3=190u stop_time=205u
-Vdd vdd 0 pwl(0 0 1u 0 3u {vdd})
-Ven en_source 0 pwl(0 0 1u 0 3u {vdd} {fall1} {vdd} {fall1+2n} 0 {rise1} 0 {rise1+2n} {vdd}
+* From the operating point with EN high, three power-downs: 50 us at this code, 1 us, and
+* 6 us with the code pins moved to the other end code while asleep. The tone is gated off
+* only through the long power-down.
+.param fall1=6u rise1=56u fall2=106u rise2=107u
+.param fall3=142u code_change=145u rise3=148u stop_time=160u
+Vdd vdd 0 {vdd}
+Ven en_source 0 pwl(0 {vdd} {fall1} {vdd} {fall1+2n} 0 {rise1} 0 {rise1+2n} {vdd}
 + {fall2} {vdd} {fall2+2n} 0 {rise2} 0 {rise2+2n} {vdd} {fall3} {vdd} {fall3+2n} 0
 + {rise3} 0 {rise3+2n} {vdd})
-Vg0 g0_source 0 pwl(0 0 1u 0 3u {vdd*bit0} {code_change} {vdd*bit0} {code_change+20n} {vdd*obit0})
-Vg1 g1_source 0 pwl(0 0 1u 0 3u {vdd*bit1} {code_change} {vdd*bit1} {code_change+20n} {vdd*obit1})
-Vg2 g2_source 0 pwl(0 0 1u 0 3u {vdd*bit2} {code_change} {vdd*bit2} {code_change+20n} {vdd*obit2})
+Vg0 g0_source 0 pwl(0 {vdd*bit0} {code_change} {vdd*bit0} {code_change+20n} {vdd*obit0})
+Vg1 g1_source 0 pwl(0 {vdd*bit1} {code_change} {vdd*bit1} {code_change+20n} {vdd*obit1})
+Vg2 g2_source 0 pwl(0 {vdd*bit2} {code_change} {vdd*bit2} {code_change+20n} {vdd*obit2})
 Rg0 g0_source g0 100
 Rg1 g1_source g1 100
 Rg2 g2_source g2 100
 
 * TONE
 * 0.1 Vppd differential, about 0.4 Vppd out at code 4.
-Vgate gate 0 pwl(0 0 95u 0 96u 1 {fall1+2u} 1 {fall1+3u} 0 {rise1-4u} 0 {rise1-3u} 1
-+ {fall3+2u} 1 {fall3+3u} 0 {rise3-4u} 0 {rise3-3u} 1)
+Vgate gate 0 pwl(0 0 0.2u 0 1.2u 1 {fall1+2u} 1 {fall1+3u} 0 {rise1-4u} 0 {rise1-3u} 1)
 Bsourcep sp 0 V = vicm + 0.025 * V(gate) * sin(2 * pi * 1e6 * time)
 Bsourcen sn 0 V = vicm - 0.025 * V(gate) * sin(2 * pi * 1e6 * time)
 
 * TIME STEP
-* Each pulse corner is a breakpoint, so the solver steps at 20 ns or less only where the
-* tone is read, through the supply ramp and over the code change, where longer steps
-* stall the solver at the decoder's latches (timestep too small).
-Vstep0 step0 0 pulse(0 1 0.5u 20n 20n 20n 80n 69)
+* Pulse corners are breakpoints, for 20 ns steps over each edge of EN, the rise of RUN
+* about 1 us after EN's, and the code change, where longer steps into the edge stall the
+* solver (timestep too small at the decoder's latches). Elsewhere the solver takes its own
+* steps, and measure/wakeup.py fits the points that it took.
+Vstep0 step0 0 pulse(0 1 {fall1-0.2u} 20n 20n 20n 80n 10)
+Vstep1 step1 0 pulse(0 1 {rise1-0.2u} 20n 20n 20n 80n 25)
+Vstep2 step2 0 pulse(0 1 {fall2-0.2u} 20n 20n 20n 80n 40)
+Vstep3 step3 0 pulse(0 1 {fall3-0.2u} 20n 20n 20n 80n 10)
+Vstep4 step4 0 pulse(0 1 {code_change-0.5u} 20n 20n 20n 80n 13)
+Vstep5 step5 0 pulse(0 1 {rise3-0.2u} 20n 20n 20n 80n 25)
 Rstep0 step0 0 1k
-Vstep1 step1 0 pulse(0 1 95u 20n 20n 20n 80n 138)
-Vstep2 step2 0 pulse(0 1 150u 20n 20n 20n 80n 450)
-Vstep3 step3 0 pulse(0 1 186u 20n 20n 20n 80n 238)
 Rstep1 step1 0 1k
 Rstep2 step2 0 1k
 Rstep3 step3 0 1k
+Rstep4 step4 0 1k
+Rstep5 step5 0 1k
 
 .csparam fall1={fall1} rise1={rise1} stop_time={stop_time}
 
 .control
 set num_threads=1
 save sp sn en outp outn vdd xdut.vctrl xdut.vg xdut.vcx xdut.md xdut.xcore.gp xdut.xcore.gn xdut.run
-tran 20n $&stop_time 0 100n
+tran 20n $&stop_time 0 1u
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 let bias_p = v(xdut.xcore.gp) - v(xdut.vg)
@@ -60,17 +73,17 @@ wrdata wakeup.txt vin vout vcm v(en)
 
 * HELD NODES
 * Step of each held node at the falling and the rising edge of the 50 us power-down, each
-* from means over one tone period, and the droop rate over the last 40 us asleep. The
-* pair's gate bias is each gate against VG.
+* from means over one tone period, and the droop rate from 10 us into the power-down to
+* 2 us before its end, from means over 4 us. The pair's gate bias is each gate against VG.
 let t_fall_before = fall1 - 1e-6
 let t_fall_after = fall1 + 1e-6
 let t_fall_settled = fall1 + 2e-6
-let t_early = fall1 + 9e-6
-let t_early_end = fall1 + 10e-6
-let t_late = rise1 - 1e-6
+let t_early = fall1 + 8e-6
+let t_early_end = fall1 + 12e-6
+let t_late = rise1 - 4e-6
 let t_rise_after = rise1 + 2e-6
 let t_rise_settled = rise1 + 3e-6
-let asleep_ms = (rise1 - fall1 - 10e-6) * 1000
+let asleep_ms = (rise1 - fall1 - 12e-6) * 1000
 let vctrl = v(xdut.vctrl)
 let vg = v(xdut.vg)
 let vcx = v(xdut.vcx)

@@ -7,8 +7,7 @@ import sys
 import numpy as np
 
 COLUMNS = 8
-POINTS_PER_PERIOD = 200
-MIN_POINTS_PER_PERIOD = 20
+MIN_POINTS_PER_PERIOD = 8
 WINDOW_STEP = 0.25
 GAIN_TOLERANCE_DB = 0.1
 CM_TOLERANCE = 5e-3
@@ -85,16 +84,25 @@ def tone(time, signal, start, freq):
     stop = start + period
     if start < time[0] or stop > time[-1]:
         raise MeasureError(f"window {start:.4g} s to {stop:.4g} s lies outside the record")
-    inside = np.count_nonzero((time >= start) & (time <= stop))
-    if inside < MIN_POINTS_PER_PERIOD:
-        raise MeasureError(f"{inside} points in the window at {start:.4g} s, need {MIN_POINTS_PER_PERIOD}")
-    grid = start + (np.arange(POINTS_PER_PERIOD) + 0.5) * period / POINTS_PER_PERIOD
-    values = np.interp(grid, time, signal)
-    phase = 2 * math.pi * freq * (grid - start)
-    basis = np.column_stack([np.ones_like(grid), grid - start - period / 2,
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < MIN_POINTS_PER_PERIOD:
+        raise MeasureError(f"{np.count_nonzero(inside)} points in the window at {start:.4g} s, "
+                           f"need {MIN_POINTS_PER_PERIOD}")
+
+    # The solver's own points are fitted, each weighted by the time it stands for, because
+    # interpolating between points some 100 ns apart would read the amplitude percents low.
+    # Points interpolated at the window's ends serve the mean only.
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, signal)], signal[inside],
+                             [np.interp(stop, time, signal)]])
+    spans = np.diff(points)
+    weights = np.sqrt((spans[:-1] + spans[1:]) / 2)
+    phase = 2 * math.pi * freq * (points[1:-1] - start)
+    basis = np.column_stack([np.ones_like(phase), points[1:-1] - start - period / 2,
                              np.sin(phase), np.cos(phase)])
-    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return math.hypot(coefficients[2], coefficients[3]), float(np.mean(values))
+    coefficients, *_ = np.linalg.lstsq(basis * weights[:, None], values[1:-1] * weights, rcond=None)
+    mean = float(np.sum((values[1:] + values[:-1]) * spans) / 2 / period)
+    return math.hypot(coefficients[2], coefficients[3]), mean
 
 
 def settle_time(time, vout, vcm, edge, stop, reference, freq):

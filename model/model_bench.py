@@ -264,6 +264,10 @@ def simulate(folder, name, deck, done):
         raise BenchError(f"ngspice exited {result.returncode} on {name}.sp, see {log}")
     for line in text.splitlines():
         lowered = line.lower()
+        # A failed gmin stepping hands over to the next method, and only the last one's
+        # failure aborts the analysis, which the other patterns catch.
+        if "stepping failed" in lowered and lowered.startswith("warning"):
+            continue
         if (lowered.startswith("error") or "failed" in lowered or "aborted" in lowered
                 or "timestep too small" in lowered):
             raise BenchError(f"{name}.sp: {line.strip()}")

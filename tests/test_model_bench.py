@@ -164,6 +164,17 @@ def test_failed_measure_fails(tmp_path):
         bench.simulate(tmp_path, "divider", deck, "op done")
 
 
+def test_gmin_stepping_handed_over_passes(tmp_path):
+    measure = "echo Warning: Dynamic gmin stepping failed\necho Note: Source stepping completed\nprint v(b)"
+    bench.simulate(tmp_path, "divider", DIVIDER.format(measure=measure, marker="op done"), "op done")
+
+
+def test_aborted_analysis_after_stepping_fails(tmp_path):
+    measure = "echo Warning: True gmin stepping failed\necho op simulation(s) aborted"
+    with pytest.raises(bench.BenchError, match="aborted"):
+        bench.simulate(tmp_path, "divider", DIVIDER.format(measure=measure, marker="op done"), "op done")
+
+
 def test_simulation_without_its_end_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="did not run to its end"):
         bench.simulate(tmp_path, "divider", DIVIDER.format(measure="print v(b)", marker="stopped"), "op done")

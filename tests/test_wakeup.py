@@ -98,6 +98,24 @@ def test_not_settled_gives_none(tmp_path):
     assert run(path)["first_us"] is None
 
 
+def test_coarse_uneven_steps_keep_the_amplitude():
+    # 70 to 150 ns steps, as the solver takes them: linear interpolation between them
+    # would read about 3 % low, the fit of the points themselves reads exact.
+    rng = np.random.default_rng(7)
+    time = np.cumsum(np.concatenate([[0.0], rng.uniform(70e-9, 150e-9, 60)]))
+    signal = 0.65 + 0.2 * np.sin(2 * math.pi * FREQ * time + 1.1) + 0.01 * time / 1e-6
+    amplitude, mean = wakeup.tone(time, signal, 2e-6, FREQ)
+    assert 20 * math.log10(amplitude / 0.2) == pytest.approx(0.0, abs=0.005)
+    assert mean == pytest.approx(0.65 + 0.025, abs=0.002)
+
+
+def test_amplitude_scale_and_offset_sign():
+    time = np.arange(0, 4e-6, 37e-9)
+    amplitude, mean = wakeup.tone(time, -0.5 - 0.1 * np.cos(2 * math.pi * FREQ * time), 1e-6, FREQ)
+    assert amplitude == pytest.approx(0.1, rel=0.005)
+    assert mean == pytest.approx(-0.5, abs=0.001)
+
+
 # BAD INPUT
 
 def test_missing_file(tmp_path):
@@ -121,6 +139,12 @@ def test_not_a_number(tmp_path):
     path.write_text("\n".join(lines))
     with pytest.raises(wakeup.MeasureError):
         run(path)
+
+
+def test_too_few_points_in_a_window():
+    time = np.arange(0, 4e-6, 200e-9)
+    with pytest.raises(wakeup.MeasureError):
+        wakeup.tone(time, np.sin(2 * math.pi * FREQ * time), 1e-6, FREQ)
 
 
 def test_wrong_number_of_wakes(tmp_path):

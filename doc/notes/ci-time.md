@@ -80,3 +80,26 @@ A transient from a supply ramp costs its number of steps, about 20 ms each on th
 amplifier. Give `tran` a tstep and tmax no shorter than the slowest edge that must be seen,
 hold a short step only where a tone is read, and start operating points with
 `.option noopiter`.
+
+## With power-down
+
+The first clean-clone run of `.ci/run` with the power-down benches took 44 minutes on 8
+cores (2656 s, at the commit that added the start-up rows with EN). The sum of the run
+times of `signoff/liavga.toml`'s simulations, each taken from its folder's file times with
+eight running at once, was 18,200 s: `wakeup` 8170 s over 14 runs, `startup` 2580 s over
+21, `ac` 2380 s over 67, `replica` 1470 s over 95, `function` 1190 s over 7, and every
+other bench under 700 s.
+
+- `wakeup` took 18,000 to 19,000 time points a run, held at 20 ns wherever a tone was
+  read and started from a supply ramp. It now starts from the operating point with EN
+  high and lets the solver choose its steps in the tone windows
+  (`wakeup-measurement.md`, `wakeup-reference-before-settled.md`), about 5000 points.
+- The transient benches (`wakeup`, `startup`, `powerdown`, `function`) use KLU. In a 40 s
+  `powerdown` run at tt, 22 s went to factoring the matrix with the default solver and
+  0.9 s with KLU, over the same 4538 iterations (ngspice `rusage`, run alone). The `ac`
+  bench took 43 s with KLU against 31 s without, because its gmin stepping failed once
+  and fell back, so the operating-point benches keep the default.
+- `startup` records 130 us past the ramp or EN's edge at steps of up to 500 ns, against
+  200 us at 200 ns. At slow_cold its three settle times moved by 0.21 to 0.26 us.
+- The 60 mismatch samples of the ac bench solve codes 0 and 4 only, the two codes that
+  their rows read.

@@ -12,3 +12,15 @@ the power-down current, the smallest current that a row reads: 1.747657 uA at fa
 it and 1.747659 uA without (powerdown deck, one run each).
 The benches with a supply ramp keep 20 ns steps through it, and every code pin has
 20 ns edges.
+
+## Other edges
+
+A clean-clone CI run stopped three more benches in the same way: `function` at
+slow_cold_high 6 ns into the first code change (its tone was off there, so the solver came
+into the edge with 1 us steps), `powerdown` at slow_cold in the supply ramp (100 ns steps),
+and `wakeup` at slow_cold 0.9 us after EN rose, where RUN switches. Each stopped at the same
+time point in every rerun, and a small change anywhere (another solver, `rshunt`, a wire
+load on ENB1) moved the stop or removed it, so none of those was taken as the fix. Every
+bench now holds 20 ns steps over each edge of the code pins, of EN and of RUN, and through
+every supply ramp. All seven corners of `function`, `powerdown` and `wakeup` then ran to
+their end.

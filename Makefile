@@ -19,7 +19,15 @@ signoff: netlists
 	signoff run signoff/liavga.toml
 
 # Every configuration is run even when one fails, so the pending list is printed in full.
+# The configurations are signed off side by side, each into its own log, which is printed
+# once it ends. The drawn core's run is short and takes cores that the main one leaves idle.
 check: netlists layout
 	python3 -m pytest -q tests
-	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/logs
+	status=0; set --; for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & set -- "$$@" $$!; \
+	done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		wait $$1 || status=1; shift; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status

@@ -3,8 +3,9 @@ liavga function: supply ramp, 1 MHz tone, codes 0 to 4 stepped on the pins
 .param code=0
 
 * KLU factors this circuit's matrix about 20 times faster than the default solver, which
-* counts over the thousands of steps of a transient. The operating-point benches keep the
-* default, under which their gmin stepping converges more often.
+* counts over the thousands of steps of a transient. This bench's figures came out the same
+* under both (doc/notes/ci-time.md). The benches that solve operating points, and wakeup,
+* keep the default.
 .option klu
 
 * SUPPLY RAMP

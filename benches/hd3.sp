@@ -29,7 +29,6 @@ set num_threads=1
 set numdgt=15
 
 * GAIN AT THE TONE
-op
 ac lin 1 2meg 2meg
 let gain_2mhz = mag(v(outp) - v(outn))
 let gain_2mhz_db = db(gain_2mhz)

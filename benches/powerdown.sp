@@ -4,8 +4,9 @@ liavga powerdown: supply current and bias levels with EN held low from the suppl
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * KLU factors this circuit's matrix about 20 times faster than the default solver, which
-* counts over the thousands of steps of a transient. The operating-point benches keep the
-* default, under which their gmin stepping converges more often.
+* counts over the thousands of steps of a transient. This bench's figures came out the same
+* under both (doc/notes/ci-time.md). The benches that solve operating points, and wakeup,
+* keep the default.
 .option klu
 
 * SUPPLY RAMP

@@ -4,6 +4,8 @@ liavga replica: replica loop gain with the loop closed, broken at the OTA output
 * Start the operating point with gmin stepping. Plain Newton from zero never converges
 * on this circuit, and its 100 failed iterations cost more than the stepping itself.
 .option noopiter
+.param op_only=0
+.csparam op_only={op_only}
 
 Vjoin_servo vcx_load vcx_drive 0
 Vjoin_drain md_sense md 0
@@ -28,6 +30,9 @@ let replica_drop_mv = (v(xcore.topa) - v(xcore.x)) * 1000
 let split_pct = 100 * ota_offset_mv / replica_drop_mv
 print midpoint_mv rs_mv headroom_v ota_offset_mv replica_drop_mv split_pct
 
+* LOOP GAIN
+* The mismatch samples read the split alone, and set op_only to skip the two sweeps.
+if op_only = 0
 ac dec 40 10 10g
 let tv = -v(probe_drive) / v(probe_load)
 alter vprobe acmag=0
@@ -45,5 +50,6 @@ meas ac dc_phase_deg find loop_phase at=10
 let pm_deg = 180 + phase_at_unity
 let unity_mhz = unity_hz / 1e6
 print pm_deg unity_mhz dc_gain_db
+end
 .endc
 .end

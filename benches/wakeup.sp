@@ -9,10 +9,9 @@ liavga wakeup: gain and output CM after EN rises from a held power-down, under a
 * on this circuit, and its 100 failed iterations cost more than the stepping itself.
 .option noopiter
 
-* KLU factors this circuit's matrix about 20 times faster than the default solver, which
-* counts over the thousands of steps of a transient. The operating-point benches keep the
-* default, under which their gmin stepping converges more often.
-.option klu
+* This bench keeps the default solver. Under KLU the held nodes drooped about twice as fast
+* while asleep (VG 0.44 against 0.23 V/ms at tt), so their leakage currents are not taken
+* from it.
 
 * SEQUENCE
 * From the operating point with EN high, three power-downs: 50 us at this code, 1 us, and

@@ -6,7 +6,10 @@ N4 came up while building the first circuit, and S1 and S2 from a second reading
 plan. V1 to V10 come from a review of the first transistor circuit at nine corners, G1
 to G10 from a review of the gm servo's plan, which changed the architecture. D1 is the
 case that led to the loop that holds MS's drain at VOCM, which changed it again, and D2 to
-D7 come from a review of that loop's plan.
+D7 come from a review of that loop's plan. V11 and V17 come from the review of the
+signed-off design with ``vga_core`` drawn, and P1 to P4 from the review of the power-down
+plan. That review's other findings (V12 to V16, V18 to V20) and P5, which belongs to the
+drawn macro, are listed in ``signoff/pending`` until they are built.
 
 "Now" quotes the schematic sign-off run ``signoff run signoff/liavga.toml`` over the five
 corners of the lock and the two crossings kept as corners (ss_hot_bcs, ff_cold_wcs), unless
@@ -352,3 +355,63 @@ it names another run. The README gives the same rows with the core extracted.
      - ``replica`` prints ``rs_mv``
      - MS's feed and MSN's sink agree within 1.5 % at slow_cold and fast_hot (schematic
        operating point), and RS is as R2.
+
+   * - V11
+     - The startup row settled on the output CM and VCTRL only, while the pair's gates
+       charge through 1 Mohm onto 8 pF. ``function`` read code 0 about 0.3 dB above
+       ``ac`` at the cold corners, before the bias had settled.
+     - Blocks startup and function
+     - The settle set holds each gate against VG and RS against the mean of S1 and S2,
+       and ``startup`` prints each node's own time. ``function`` holds code 0 until
+       100 us after the supply's 90 % point.
+     - ``startup``, row startup; ``function`` against ``ac``
+     - startup 24.9 to 75.7 us, the gates last at every corner (clean-clone CI run at
+       aeaddb0, extracted core). ``function`` less ``ac`` at code 0 within 0.03 dB
+       (``doc/notes/function-before-bias-settled.md``).
+   * - V17
+     - ``model_gain`` fits the gains from the same 1 MHz run that it compares against, so
+       its figure mostly measures compression.
+     - Documentation
+     - ``doc/model.md`` says what the row compares and what it does not.
+     - ``model``, row model_gain
+     - See ``doc/model.md``.
+   * - P1
+     - VG and the pair's gates were not held. At EN low, RS fell, MS pulled MD and VG
+       down through the Miller capacitor, and the gates followed through 1 Mohm.
+     - Blocks wakeup
+     - MS's drain and feed open, and ms_ota's tail and output stop, until RUN, about 1 us
+       after EN. MD is clamped to VOCM meanwhile, and every switch under a held node has
+       its source lifted to VDD while asleep (``doc/notes/held-node-leakage.md``).
+     - ``wakeup`` prints VG's and each gate's step at both edges and their droop; row
+       wakeup at both codes and every corner
+     - wakeup 2.5 to 8.25 us at six corners. At ff_cold_wcs VG droops 0.56 V/ms asleep,
+       the gates wake about 40 mV below it and the gain takes 48.25 us at code 4, so the
+       row stands in ``signoff/pending`` (``doc/notes/wakeup-cold-gate-droop.md``).
+   * - P2
+     - With EN low through the supply ramp, the core started only because MD rose with
+       the ramp.
+     - Blocks startup
+     - A start-up aid in ms_ota kicks MD while VG is low, released by EN.
+     - ``startup`` with EN 50 us after the ramp and with EN halfway up it, rows
+       startup_enable_late and startup_enable_ramp at every corner
+     - startup_enable_ramp 25.4 to 76.3 us (clean-clone CI run at aeaddb0); startup_enable_late
+       24.7 to 76.6 us (``signoff sim`` of the startup bench at every corner).
+   * - P3
+     - A held VCX kept MX sourcing about 45 uA into the tail reference while asleep.
+     - Blocks pd_current
+     - Switches in MX's and XPX's sources and in the comparison sinks of ``gm_servo``,
+       VBT pulled to VSS, and the servo OTA's tail and mirror opened.
+     - ``powerdown``, rows pd_current_tt and pd_current; planted fault
+       ``servo_tail_bias_left_on.patch`` must fail pd_current
+     - 0.019 uA at tt and 0.012 to 1.75 uA over the corners; the planted fault is caught
+       (clean-clone CI run at aeaddb0).
+   * - P4
+     - A code change while asleep drained VCTRL into the newly enabled groups, and
+       ``agc_search`` kept stepping while the amplifier slept.
+     - Blocks wakeup
+     - The decoder holds its enables in latches while EN is low. ``agc_search`` has a hold
+       input, driven by power-down in ``agc_top``.
+     - ``wakeup`` moves the code pins to the other end code while asleep and prints
+       ``code_change_us``; ``logic`` holds the code through two power-downs
+     - code_change_us 2.5 to 3.75 us at every corner and both codes; logic_bench 0
+       failures.

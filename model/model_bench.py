@@ -265,8 +265,9 @@ def simulate(folder, name, deck, done):
     for line in text.splitlines():
         lowered = line.lower()
         # A failed gmin stepping hands over to the next method, and only the last one's
-        # failure aborts the analysis, which the other patterns catch.
-        if "stepping failed" in lowered and lowered.startswith("warning"):
+        # failure aborts the analysis, which the other patterns catch. The warning can
+        # share its line with a device's debug output.
+        if "gmin stepping failed" in lowered:
             continue
         if (lowered.startswith("error") or "failed" in lowered or "aborted" in lowered
                 or "timestep too small" in lowered):

@@ -169,6 +169,11 @@ def test_gmin_stepping_handed_over_passes(tmp_path):
     bench.simulate(tmp_path, "divider", DIVIDER.format(measure=measure, marker="op done"), "op done")
 
 
+def test_gmin_warning_inside_a_debug_line_passes(tmp_path):
+    measure = "echo OSDI(debug) n.x1: WARNWarning: True gmin stepping failed\nprint v(b)"
+    bench.simulate(tmp_path, "divider", DIVIDER.format(measure=measure, marker="op done"), "op done")
+
+
 def test_aborted_analysis_after_stepping_fails(tmp_path):
     measure = "echo Warning: True gmin stepping failed\necho op simulation(s) aborted"
     with pytest.raises(bench.BenchError, match="aborted"):

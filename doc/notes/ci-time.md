@@ -94,12 +94,25 @@ other bench under 700 s.
   read and started from a supply ramp. It now starts from the operating point with EN
   high and lets the solver choose its steps in the tone windows
   (`wakeup-measurement.md`, `wakeup-reference-before-settled.md`), about 5000 points.
-- The transient benches (`wakeup`, `startup`, `powerdown`, `function`) use KLU. In a 40 s
-  `powerdown` run at tt, 22 s went to factoring the matrix with the default solver and
-  0.9 s with KLU, over the same 4538 iterations (ngspice `rusage`, run alone). The `ac`
-  bench took 43 s with KLU against 31 s without, because its gmin stepping failed once
-  and fell back, so the operating-point benches keep the default.
+- `startup`, `powerdown` and `function` use KLU. In a 40 s `powerdown` run at tt, 22 s
+  went to factoring the matrix with the default solver and 0.9 s with KLU, over the same
+  4538 iterations (ngspice `rusage`, run alone). Their figures agree under both solvers:
+  `function`'s gains to four digits at tt, slow_cold and fast_hot, `powerdown`'s current to
+  four digits at tt and fast_hot, `startup`'s three settle times at slow_cold within
+  0.15 us. The kit's own ngspice start-up file warns that KLU does not yet work for every
+  simulation, and `wakeup` showed it: the held nodes drooped about twice as fast under KLU
+  (VG 0.44 against 0.23 V/ms at tt, code 0), and the wake at tt read 18.25 us against
+  8.25 us. `wakeup` keeps the default solver, at the same run time (99 s against 100 s,
+  run side by side). The `ac` bench took 43 s with KLU against 31 s without, because its
+  gmin stepping failed once and fell back, so the benches that solve operating points keep
+  the default too.
+- `startup` holds 5 ns steps from just before EN's edge until RUN has risen. With KLU and
+  20 ns steps the late edge stopped with timestep too small at slow_cold.
 - `startup` records 130 us past the ramp or EN's edge at steps of up to 500 ns, against
   200 us at 200 ns. At slow_cold its three settle times moved by 0.21 to 0.26 us.
 - The 60 mismatch samples of the ac bench solve codes 0 and 4 only, the two codes that
-  their rows read.
+  their rows read, and the 60 of the replica bench its operating point only, without the
+  two loop-gain sweeps.
+- `hd3` no longer solves an operating point of its own ahead of its AC point, which solves
+  one anyway.
+- The two configurations are signed off side by side (`make check`).

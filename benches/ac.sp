@@ -15,7 +15,8 @@ Ven en_source 0 {vdd}
 .csparam supply={vdd}
 
 * CODES
-* The mismatch rows read codes 0 and 4 only, and set end_codes to solve just those two.
+* The mismatch rows read the 1 MHz gain of codes 0 and 4 only, and set end_codes to solve
+* just those two at that one frequency.
 .param end_codes=0
 .csparam end_codes={end_codes}
 
@@ -60,11 +61,15 @@ foreach code $codes
     set gt_ok = $&count
   end
 
-  ac dec 40 100k 1g
+  if end_codes = 1
+    ac lin 3 0.9meg 1.1meg
+  else
+    ac dec 40 100k 1g
+  end
   let gain = db(v(outp) - v(outn))
   meas ac gain{$code}_db find gain at=1e6
   set gain{$code} = $&gain{$code}_db
-  if $code = 4
+  if $code = 4 & end_codes = 0
     let corner_db = gain4_db - 3
     meas ac bw4_hz when gain=corner_db fall=1
     let bw4_mhz = bw4_hz / 1e6

@@ -4,8 +4,8 @@ liavga function: supply ramp, 1 MHz tone, codes 0 to 4 stepped on the pins
 
 * KLU factors this circuit's matrix about 20 times faster than the default solver, which
 * counts over the thousands of steps of a transient. This bench's figures came out the same
-* under both (doc/notes/ci-time.md). The benches that solve operating points, and wakeup,
-* keep the default.
+* under both (doc/notes/ci-time.md). The AC, loop and noise benches, and wakeup, keep the
+* default.
 .option klu
 
 * SUPPLY RAMP

@@ -7,6 +7,10 @@ liavga hd3: 2 MHz tone at 0.4 Vppd differential output
 * on this circuit, and its 100 failed iterations cost more than the stepping itself.
 .option noopiter
 
+* KLU factors this circuit's matrix about 20 times faster than the default solver. This
+* bench's figures came out the same under both (doc/notes/ci-time.md).
+.option klu
+
 * TONE
 * The amplitude is set from the gain measured at 2 MHz in this run, and the post script
 * prints no figure unless the output reaches 0.4 Vppd within 2 %. The tone starts at

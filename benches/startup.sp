@@ -5,8 +5,8 @@ liavga startup: supply ramp from 0 V at code 4, both loops and the bias settling
 
 * KLU factors this circuit's matrix about 20 times faster than the default solver, which
 * counts over the thousands of steps of a transient. This bench's figures came out the same
-* under both (doc/notes/ci-time.md). The benches that solve operating points, and wakeup,
-* keep the default.
+* under both (doc/notes/ci-time.md). The AC, loop and noise benches, and wakeup, keep the
+* default.
 .option klu
 
 * SUPPLY RAMP
@@ -31,11 +31,10 @@ Vg2 g2 0 pwl(0 0 1u 0 3u {vdd*bit2})
 Ven en_source 0 pwl(0 0 {enable_start} 0 {enable_stop} {enable_level} {enable_end} {vdd})
 
 * TIME STEP
-* Pulse corners are breakpoints: 20 ns steps through the ramp, and 5 ns from just before
-* EN's edge until RUN has risen, where longer steps stall the solver at the decoder's
-* latches. At 20 ns the late edge stopped there at slow_cold.
+* Pulse corners are breakpoints: 20 ns steps through the ramp, and from just before EN's
+* edge until RUN has risen, where longer steps stall the solver at the decoder's latches.
 Vstep0 step0 0 pulse(0 1 0.5u 20n 20n 20n 80n 69)
-Vstep1 step1 0 pulse(0 1 {enable_start - 0.5u} 5n 5n 5n 20n 300)
+Vstep1 step1 0 pulse(0 1 {enable_start - 0.5u} 20n 20n 20n 80n 75)
 Rstep0 step0 0 1k
 Rstep1 step1 0 1k
 

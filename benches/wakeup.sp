@@ -10,19 +10,22 @@ liavga wakeup: gain and output CM after EN rises from a held power-down, under a
 .option noopiter
 
 * This bench keeps the default solver. Under KLU the held nodes drooped about twice as fast
-* while asleep (VG 0.44 against 0.23 V/ms at tt), so their leakage currents are not taken
-* from it.
+* while asleep (VG 0.44 against 0.23 V/ms at tt), where the default solver gave the same
+* droop at a tenth of the reltol.
 
 * SEQUENCE
-* From the operating point with EN high, three power-downs: 50 us at this code, 1 us, and
-* 6 us with the code pins moved to the other end code while asleep. The tone is gated off
-* only through the long power-down.
-.param fall1=6u rise1=56u fall2=106u rise2=107u
-.param fall3=142u code_change=145u rise3=148u stop_time=160u
+* From the operating point with EN high, a 50 us power-down at this code, then a second one.
+* At code 4 it lasts 1 us. At code 0 it lasts 6 us, and the code pins move to code 4 while
+* asleep, as when a gain search keeps stepping while the amplifier sleeps. The tone is
+* gated off only through the long power-down.
+.param fall1=6u rise1=56u fall2=106u
+.param short={code > 2 ? 1 : 0}
+.param rise2={short ? fall2+1u : fall2+6u}
+.param code_change={short ? 1 : fall2+3u}
+.param stop_time={short ? rise2+28u : rise2+12u}
 Vdd vdd 0 {vdd}
 Ven en_source 0 pwl(0 {vdd} {fall1} {vdd} {fall1+2n} 0 {rise1} 0 {rise1+2n} {vdd}
-+ {fall2} {vdd} {fall2+2n} 0 {rise2} 0 {rise2+2n} {vdd} {fall3} {vdd} {fall3+2n} 0
-+ {rise3} 0 {rise3+2n} {vdd})
++ {fall2} {vdd} {fall2+2n} 0 {rise2} 0 {rise2+2n} {vdd})
 Vg0 g0_source 0 pwl(0 {vdd*bit0} {code_change} {vdd*bit0} {code_change+20n} {vdd*obit0})
 Vg1 g1_source 0 pwl(0 {vdd*bit1} {code_change} {vdd*bit1} {code_change+20n} {vdd*obit1})
 Vg2 g2_source 0 pwl(0 {vdd*bit2} {code_change} {vdd*bit2} {code_change+20n} {vdd*obit2})
@@ -43,18 +46,16 @@ Bsourcen sn 0 V = vicm - 0.025 * V(gate) * sin(2 * pi * 1e6 * time)
 * steps, and measure/wakeup.py fits the points that it took.
 Vstep0 step0 0 pulse(0 1 {fall1-0.2u} 20n 20n 20n 80n 10)
 Vstep1 step1 0 pulse(0 1 {rise1-0.2u} 20n 20n 20n 80n 25)
-Vstep2 step2 0 pulse(0 1 {fall2-0.2u} 20n 20n 20n 80n 40)
-Vstep3 step3 0 pulse(0 1 {fall3-0.2u} 20n 20n 20n 80n 10)
-Vstep4 step4 0 pulse(0 1 {code_change-0.5u} 20n 20n 20n 80n 13)
-Vstep5 step5 0 pulse(0 1 {rise3-0.2u} 20n 20n 20n 80n 25)
+Vstep2 step2 0 pulse(0 1 {fall2-0.2u} 20n 20n 20n 80n 10)
+Vstep3 step3 0 pulse(0 1 {code_change-0.5u} 20n 20n 20n 80n 13)
+Vstep4 step4 0 pulse(0 1 {rise2-0.2u} 20n 20n 20n 80n 25)
 Rstep0 step0 0 1k
 Rstep1 step1 0 1k
 Rstep2 step2 0 1k
 Rstep3 step3 0 1k
 Rstep4 step4 0 1k
-Rstep5 step5 0 1k
 
-.csparam fall1={fall1} rise1={rise1} stop_time={stop_time}
+.csparam fall1={fall1} rise1={rise1} stop_time={stop_time} short={short}
 
 .control
 set num_threads=1
@@ -66,9 +67,16 @@ let bias_p = v(xdut.xcore.gp) - v(xdut.vg)
 let bias_n = v(xdut.xcore.gn) - v(xdut.vg)
 
 * GAIN AND OUTPUT CM
-* measure/wakeup.py fits the 1 MHz tone in 1 us windows after each rising edge of EN.
+* measure/wakeup.py fits the 1 MHz tone in 1 us windows after each rising edge of EN, and
+* judges each wake against the gain before the first power-down or at the end of the record.
 let vin = v(sp) - v(sn)
 wrdata wakeup.txt vin vout vcm v(en)
+echo "wakeup_us before" > wakeup_cases.txt
+if short = 1
+  echo "recovery_1us_us before" >> wakeup_cases.txt
+else
+  echo "code_change_us end" >> wakeup_cases.txt
+end
 
 * HELD NODES
 * Step of each held node at the falling and the rising edge of the 50 us power-down, each

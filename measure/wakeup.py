@@ -167,17 +167,35 @@ def measure(path, freq, final_cases, names):
     return figures
 
 
+def read_cases(path):
+    """Names of the wakes in order, and the 1-based cases judged against the end."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    names, final_cases = [], set()
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != 2 or not fields[0].endswith("_us") or fields[1] not in ("before", "end"):
+            raise MeasureError(f"{path}: line {number} is not 'NAME_us before' or 'NAME_us end'")
+        names.append(fields[0])
+        if fields[1] == "end":
+            final_cases.add(number)
+    if not names:
+        raise MeasureError(f"{path}: no wake is named")
+    return names, final_cases
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("path", nargs="?")
     parser.add_argument("--freq", type=float, default=1e6)
-    parser.add_argument("--names", default="wakeup_us,recovery_1us_us,code_change_us")
-    parser.add_argument("--final", default="3", help="cases judged against the end of the record")
+    parser.add_argument("--cases", help="the bench's list of wakes, wakeup_cases.txt beside the record by default")
     args = parser.parse_args(argv)
     path = args.path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wakeup.txt")
-    names = args.names.split(",")
-    final_cases = {int(x) for x in args.final.split(",") if x}
+    cases = args.cases or os.path.join(os.path.dirname(path) or ".", "wakeup_cases.txt")
     try:
+        names, final_cases = read_cases(cases)
         figures = measure(path, args.freq, final_cases, names)
     except MeasureError as error:
         print(f"wakeup: {error}", file=sys.stderr)

@@ -153,6 +153,38 @@ def test_wrong_number_of_wakes(tmp_path):
         run(path)
 
 
+def test_cases_file(tmp_path):
+    path = tmp_path / "wakeup_cases.txt"
+    path.write_text("wakeup_us before\ncode_change_us end\n")
+    assert wakeup.read_cases(str(path)) == (["wakeup_us", "code_change_us"], {2})
+
+
+def test_cases_file_with_unknown_reference(tmp_path):
+    path = tmp_path / "wakeup_cases.txt"
+    path.write_text("wakeup_us before\ncode_change_us after\n")
+    with pytest.raises(wakeup.MeasureError):
+        wakeup.read_cases(str(path))
+
+
+def test_command_reads_the_cases_beside_the_record(tmp_path):
+    record(tmp_path / "wakeup.txt", amplitude=lambda t: 0.4 if t >= RISE2 + 2e-6 else 0.2)
+    (tmp_path / "wakeup_cases.txt").write_text("wakeup_us before\ncode_change_us end\n")
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "wakeup.py"), str(tmp_path / "wakeup.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "wakeup_us = 0.000" in result.stdout
+    figure = float(result.stdout.split("code_change_us = ")[1].split()[0])
+    assert 2.0 < figure <= 3.0
+
+
+def test_command_without_cases_fails(tmp_path):
+    record(tmp_path / "wakeup.txt")
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "wakeup.py"), str(tmp_path / "wakeup.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
 def test_command_fails_without_figures(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "measure" / "wakeup.py"), str(tmp_path / "absent.txt")],
                             capture_output=True, text=True)

@@ -60,6 +60,23 @@ the committed sheet equal to a fresh run. The other sheets are sources, edited i
 | G0, G1, G2 | gain code, CMOS levels at VDD, G0 is the LSB; held while EN is low, taken when EN rises |
 | EN | enable, CMOS levels at VDD, active high; low is power-down |
 
+## Power-down
+
+With EN low every bias line sits at a rail and no branch conducts. The decoder makes PD and
+PD_B from EN, and `bias_mirror` makes RUN about 1 us after EN rises. PD switches the bias
+lines, the outputs (to VSS), IREF's shunt and the tails. RUN releases the three OTAs and
+MS's drain only after the bias has returned, so they restart with their inputs at the
+operating point. The nodes that carry the trimmed state (VCTRL, VG, the gm servo's VCX and
+the pair's gate bias) are held on their capacitors while asleep, and the devices that would
+drain them have their sources lifted to VDD, so their switches leak from the supply. The code on
+G0 to G2 is held in latches while EN is low and taken when EN rises. A start-up aid in
+`ms_ota` lifts MD while VG is low, so the core starts when EN rises after the supply.
+
+The sleep current, the wake-up per corner and code and the held nodes' droop are in the
+datasheet. The wake-up misses its 10 us at ff_cold_wcs, where the pair's gates come back
+about 40 mV below VG (`doc/notes/wakeup-cold-gate-droop.md`), and stands in
+`signoff/pending`.
+
 ## Results
 
 Every figure below comes from `.ci/run` on a clean clone at commit 6f189d7 (2026-12-25), whose

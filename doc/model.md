@@ -31,9 +31,12 @@ read all the time, so the code on the pins when EN rises is the one that the mod
 with, as the decoder takes it then; the amplifier's gain, not only its level, settles through
 its loops on a wake, and the model does not show that.
 
-`wake_us` defaults to 2 us, a placeholder until the wake-up bench gives a figure. The EN
-behaviour is not compared against the transistors yet: no bench fits `wake_us`, and no row
-holds the model's wake to the transistors' (the `model` bench holds EN high in both decks).
+`wake_us` defaults to 2 us. A first-order return comes within 0.1 dB after 4.5 time
+constants, 9 us, against 7 to 8.25 us that the wakeup bench reads on the transistors at tt
+and 2.5 to 3.75 us at the other corners but one. The model has no slow tail like the one at
+ff_cold_wcs (48.25 us at code 4, `doc/datasheet.md`). The EN behaviour is not compared
+against the transistors by any row: no bench fits `wake_us`, and the `model` bench holds EN
+high in both decks.
 
 | parameter | default | meaning |
 |---|---|---|

@@ -94,24 +94,27 @@ other bench under 700 s.
   read and started from a supply ramp. It now starts from the operating point with EN
   high and lets the solver choose its steps in the tone windows
   (`wakeup-measurement.md`, `wakeup-reference-before-settled.md`), about 5000 points.
-- `startup`, `powerdown` and `function` use KLU. In a 40 s `powerdown` run at tt, 22 s
+- `startup`, `powerdown`, `function` and `hd3` use KLU. In a 40 s `powerdown` run at tt, 22 s
   went to factoring the matrix with the default solver and 0.9 s with KLU, over the same
   4538 iterations (ngspice `rusage`, run alone). Their figures agree under both solvers:
   `function`'s gains to four digits at tt, slow_cold and fast_hot, `powerdown`'s current to
   four digits at tt and fast_hot, `startup`'s three settle times at slow_cold within
-  0.15 us. The kit's own ngspice start-up file warns that KLU does not yet work for every
+  0.15 us, `hd3` to four decimals of a dB at all 14 runs. The kit's own ngspice start-up file warns that KLU does not yet work for every
   simulation, and `wakeup` showed it: the held nodes drooped about twice as fast under KLU
   (VG 0.44 against 0.23 V/ms at tt, code 0), and the wake at tt read 18.25 us against
-  8.25 us. `wakeup` keeps the default solver, at the same run time (99 s against 100 s,
-  run side by side). The `ac` bench took 43 s with KLU against 31 s without, because its
-  gmin stepping failed once and fell back, so the benches that solve operating points keep
-  the default too.
-- `startup` holds 5 ns steps from just before EN's edge until RUN has risen. With KLU and
-  20 ns steps the late edge stopped with timestep too small at slow_cold.
+  8.25 us. The default solver gave 0.23 V/ms and 8.25 us again with reltol 1e-5 and with a
+  5 times shorter step limit while asleep, so the KLU figures are the ones that are off.
+  `wakeup` keeps the default solver; run alone, both took the same time (99 s against
+  100 s), but in CI, beside seven other runs, its 14 runs took 2590 s against 1060 s. The `ac` bench took 43 s with KLU against 31 s without, because its
+  gmin stepping failed once and fell back, so the AC and loop benches keep the default, and
+  `noise` does, because KLU breaks `.noise` in this ngspice.
+- `startup` holds 20 ns steps from 0.5 us before EN's edge until RUN has risen. Its first
+  window opened 0.5 us after the edge, and with KLU the late edge then stopped with
+  timestep too small at slow_cold.
 - `startup` records 130 us past the ramp or EN's edge at steps of up to 500 ns, against
   200 us at 200 ns. At slow_cold its three settle times moved by 0.21 to 0.26 us.
-- The 60 mismatch samples of the ac bench solve codes 0 and 4 only, the two codes that
-  their rows read, and the 60 of the replica bench its operating point only, without the
+- The 60 mismatch samples of the ac bench solve codes 0 and 4 at 1 MHz only, which is
+  what their rows read, and the 60 of the replica bench its operating point only, without the
   two loop-gain sweeps.
 - `hd3` no longer solves an operating point of its own ahead of its AC point, which solves
   one anyway.

@@ -366,7 +366,7 @@ it names another run. The README gives the same rows with the core extracted.
        100 us after the supply's 90 % point.
      - ``startup``, row startup; ``function`` against ``ac``
      - startup 24.9 to 75.7 us, the gates last at every corner (clean-clone CI run at
-       aeaddb0, extracted core). ``function`` less ``ac`` at code 0 within 0.03 dB
+       0b98af1, extracted core). ``function`` less ``ac`` at code 0 within 0.03 dB
        (``doc/notes/function-before-bias-settled.md``).
    * - V17
      - ``model_gain`` fits the gains from the same 1 MHz run that it compares against, so
@@ -380,13 +380,15 @@ it names another run. The README gives the same rows with the core extracted.
        down through the Miller capacitor, and the gates followed through 1 Mohm.
      - Blocks wakeup
      - MS's drain and feed open, and ms_ota's tail and output stop, until RUN, about 1 us
-       after EN. MD is clamped to VOCM meanwhile, and every switch under a held node has
-       its source lifted to VDD while asleep (``doc/notes/held-node-leakage.md``).
+       after EN. MD is clamped to VOCM meanwhile, and the devices that would drain a held
+       node have their sources lifted to VDD while asleep
+       (``doc/notes/held-node-leakage.md``). The gate resistors are not opened at VG.
      - ``wakeup`` prints VG's and each gate's step at both edges and their droop; row
        wakeup at both codes and every corner
-     - wakeup 2.5 to 8.25 us at six corners. At ff_cold_wcs VG droops 0.56 V/ms asleep,
-       the gates wake about 40 mV below it and the gain takes 48.25 us at code 4, so the
-       row stands in ``signoff/pending`` (``doc/notes/wakeup-cold-gate-droop.md``).
+     - wakeup 2.5 to 8.25 us at six corners (clean-clone CI run at 0b98af1). At
+       ff_cold_wcs VG droops 0.56 V/ms asleep, the gates wake about 40 mV below it and
+       the gain takes 48.25 us at code 4, so the row stands in ``signoff/pending``
+       (``doc/notes/wakeup-cold-gate-droop.md``).
    * - P2
      - With EN low through the supply ramp, the core started only because MD rose with
        the ramp.
@@ -394,8 +396,8 @@ it names another run. The README gives the same rows with the core extracted.
      - A start-up aid in ms_ota kicks MD while VG is low, released by EN.
      - ``startup`` with EN 50 us after the ramp and with EN halfway up it, rows
        startup_enable_late and startup_enable_ramp at every corner
-     - startup_enable_ramp 25.4 to 76.3 us (clean-clone CI run at aeaddb0); startup_enable_late
-       24.7 to 76.6 us (``signoff sim`` of the startup bench at every corner).
+     - startup_enable_late 24.7 to 76.6 us and startup_enable_ramp 25.4 to 76.3 us
+       (clean-clone CI run at 0b98af1).
    * - P3
      - A held VCX kept MX sourcing about 45 uA into the tail reference while asleep.
      - Blocks pd_current
@@ -404,14 +406,14 @@ it names another run. The README gives the same rows with the core extracted.
      - ``powerdown``, rows pd_current_tt and pd_current; planted fault
        ``servo_tail_bias_left_on.patch`` must fail pd_current
      - 0.019 uA at tt and 0.012 to 1.75 uA over the corners; the planted fault is caught
-       (clean-clone CI run at aeaddb0).
+       (clean-clone CI run at 0b98af1).
    * - P4
      - A code change while asleep drained VCTRL into the newly enabled groups, and
        ``agc_search`` kept stepping while the amplifier slept.
      - Blocks wakeup
      - The decoder holds its enables in latches while EN is low. ``agc_search`` has a hold
        input, driven by power-down in ``agc_top``.
-     - ``wakeup`` moves the code pins to the other end code while asleep and prints
+     - ``wakeup`` at code 0 moves the code pins to code 4 while asleep and prints
        ``code_change_us``; ``logic`` holds the code through two power-downs
-     - code_change_us 2.5 to 3.75 us at every corner and both codes; logic_bench 0
-       failures.
+     - code_change_us 2.5 to 3.75 us at every corner; logic_bench 0 failures (clean-clone
+       CI run at 0b98af1).

@@ -79,44 +79,51 @@ about 40 mV below VG (`doc/notes/wakeup-cold-gate-droop.md`), and stands in
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone at commit 6f189d7 (2026-12-25), whose
+Every figure below comes from `.ci/run` on a clean clone at commit 0b98af1 (2026-12-26), whose
 `signoff run signoff/liavga.toml` covers the five corners of the lock and the two crossings
-kept as corners (ss_hot_bcs, ff_cold_wcs). `vga_core` is extracted from its drawn layout
-(capacitance only) and the other cells come from their schematics. Each figure is the range
-over the corners (and samples, where the row has them). The datasheet (`doc/datasheet.md`)
-gives every row with its worst corner, and earlier runs on the schematic alone are quoted in
-`doc/design_review.rst` and `doc/crossings.md`.
+kept as corners (ss_hot_bcs, ff_cold_wcs) and ended in SIGNOFF OPEN, with the wakeup row
+alone open. `vga_core` is extracted from its drawn layout (capacitance only) and the other
+cells come from their schematics. Each figure is the range over the corners (and samples,
+where the row has them). The datasheet (`doc/datasheet.md`) gives every row with its worst
+corner, and earlier runs on the schematic alone are quoted in `doc/design_review.rst` and
+`doc/crossings.md`. That `.ci/run` took 18 minutes 47 seconds (1127 s) on 8 cores, with the
+two configurations signed off side by side.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
 | function_tt, function | 5 codes | 5 at every corner | extracted | met |
-| startup | 100 us | 17.6 to 55.1 us | extracted | met |
-| gain_0db | -1 to 1 dB | -0.20 to 0.33 dB | extracted | met |
-| gain_3db | 2 to 4 dB | 2.77 to 3.38 dB | extracted | met |
-| gain_6db | 5 to 7 dB | 5.58 to 6.40 dB | extracted | met |
-| gain_9db | 8 to 10 dB | 8.49 to 9.59 dB | extracted | met |
-| gain_12db | 11 to 13 dB | 11.27 to 12.70 dB | extracted | met |
-| step_0_3 .. step_9_12 | 2.6 to 3.4 dB | 2.79 to 3.22 dB | extracted | met |
+| startup | 100 us | 24.9 to 75.7 us | extracted | met |
+| gain_0db | -1 to 1 dB | -0.28 to 0.27 dB | extracted | met |
+| gain_3db | 2 to 4 dB | 2.72 to 3.37 dB | extracted | met |
+| gain_6db | 5 to 7 dB | 5.54 to 6.40 dB | extracted | met |
+| gain_9db | 8 to 10 dB | 8.45 to 9.58 dB | extracted | met |
+| gain_12db | 11 to 13 dB | 11.21 to 12.69 dB | extracted | met |
+| step_0_3 .. step_9_12 | 2.6 to 3.4 dB | 2.78 to 3.23 dB | extracted | met |
 | bandwidth_12db | 20 MHz | 26.4 MHz or more | extracted | met |
-| hd3_0db | -40 dBc | -58.4 dBc or less | extracted | met |
-| hd3_12db | -40 dBc | -57.3 dBc or less | extracted | met |
-| pm_cmfb | 50 deg | 55.5 deg or more | extracted | met |
-| pm_replica | 50 deg | 57.9 deg or more | extracted | met |
-| pm_servo (own row) | 50 deg | 54.4 deg or more | extracted | met |
-| pm_drain (own row) | 50 deg | 62.1 deg or more | extracted | met |
-| replica_midpoint (own row) | -5 to 5 mV | -4.28 to 1.98 mV | extracted | met |
-| replica_rs (own row) | -3 to 3 mV | -0.53 to 1.22 mV | extracted | met |
-| offset_sigma | 3 mV | 0.75 mV (30 samples, tt) | extracted | met |
-| power | 1.2 mW | 0.82 mW (tt) | extracted | met |
-| gain_0db_mismatch (own row) | -1 to 1 dB | -0.38 to 0.57 dB (60 samples) | extracted | met |
-| gain_12db_mismatch (own row) | 11 to 13 dB | 11.68 to 12.49 dB (60 samples) | extracted | met |
-| replica_split_mismatch (own row) | -2 to 2 % | -1.84 to 1.44 % (60 samples) | extracted | met |
+| hd3_0db | -40 dBc | -58.9 dBc or less | extracted | met |
+| hd3_12db | -40 dBc | -57.9 dBc or less | extracted | met |
+| pm_cmfb | 50 deg | 55.9 deg or more | extracted | met |
+| pm_replica | 50 deg | 58.0 deg or more | extracted | met |
+| pm_servo (own row) | 50 deg | 55.8 deg or more | extracted | met |
+| pm_drain (own row) | 50 deg | 61.6 deg or more | extracted | met |
+| replica_midpoint (own row) | -5 to 5 mV | -4.19 to 2.45 mV | extracted | met |
+| replica_rs (own row) | -3 to 3 mV | -0.43 to 1.49 mV | extracted | met |
+| offset_sigma | 3 mV | 0.53 mV (30 samples, tt) | extracted | met |
+| power | 1.2 mW | 0.81 mW (tt) | extracted | met |
+| gain_0db_mismatch (own row) | -1 to 1 dB | -0.54 to 0.50 dB (60 samples) | extracted | met |
+| gain_12db_mismatch (own row) | 11 to 13 dB | 11.60 to 12.56 dB (60 samples) | extracted | met |
+| replica_split_mismatch (own row) | -2 to 2 % | -1.87 to 1.34 % (60 samples) | extracted | met |
+| pd_current_tt (own row) | 0.1 uA | 0.019 uA (tt) | extracted | met |
+| pd_current (own row) | 2 uA | 0.012 to 1.75 uA | extracted | met |
+| wakeup (own row) | 10 us | 2.5 to 8.25 us, and 20.75 and 48.25 us at ff_cold_wcs | extracted | unmet, in `signoff/pending` |
+| startup_enable_late (own row) | 100 us | 24.7 to 76.6 us | extracted | met |
+| startup_enable_ramp (own row) | 100 us | 25.4 to 76.3 us | extracted | met |
 | magic_drc | 0 | 0 | layout | met |
-| noise_12db (stretch) | 15 nV/rtHz | 10.8 to 14.3 nV/rtHz | extracted | met |
-| psrr_12db (stretch) | 40 dB | 46.3 dB or more (30 samples, tt) | extracted | met |
-| model_gain | 0.3 dB | 0.069 dB (`doc/model.md`) | model against extracted | met |
+| noise_12db (stretch) | 15 nV/rtHz | 10.8 to 14.2 nV/rtHz | extracted | met |
+| psrr_12db (stretch) | 40 dB | 48.8 dB or more (30 samples, tt) | extracted | met |
+| model_gain | 0.3 dB | 0.068 dB (`doc/model.md`) | model against extracted | met |
 | logic_bench, logic_reset | 0 | 0 and 0 (`doc/agc_search.md`) | logic | met |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.244 ns, 0.074 ns (`doc/flow.md`) | flow | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.222 ns, 0.065 ns (`doc/flow.md`) | flow | met |
 
 The drawn core alone (`signoff run signoff/vga_core.toml`, in the same CI run) passes the
 kit's KLayout DRC, netgen LVS and extraction, with 0 errors in Magic's full rules and its

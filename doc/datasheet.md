@@ -54,54 +54,60 @@ wcs). Two more crossings were run once outside CI (`doc/crossings.md`).
 
 ## Performance
 
-Every figure comes from `.ci/run` on a clean clone at commit 6f189d7 (2026-12-25), whose
-`signoff run signoff/liavga.toml` ended in SIGNOFF PASS. Source "extracted" means `vga_core`
-extracted from its drawn layout (capacitance only) with the other blocks from their
-schematics. "Model" is the Verilog-A model against those transistors, "logic" an Icarus or
-d_cosim run, "flow" the stock OpenROAD flow on the logic.
+Every figure comes from `.ci/run` on a clean clone at commit 0b98af1 (2026-12-26), whose
+`signoff run signoff/liavga.toml` ended in SIGNOFF OPEN with the wakeup row alone open (see
+Power-down). Source "extracted" means `vga_core` extracted from its drawn layout
+(capacitance only) with the other blocks from their schematics. "Model" is the Verilog-A
+model against those transistors, "logic" an Icarus or d_cosim run, "flow" the stock OpenROAD
+flow on the logic.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | function | 5 codes | 5 | every corner | extracted |
-| startup | 100 us | 55.1 us | slow_cold | extracted |
-| gain_0db | -1 to 1 dB | 0.33 dB | fast_hot | extracted |
-| gain_3db | 2 to 4 dB | 3.38 dB | ff_cold_wcs | extracted |
-| gain_6db | 5 to 7 dB | 5.58 dB | ss_hot_bcs | extracted |
-| gain_9db | 8 to 10 dB | 9.59 dB | ff_cold_wcs | extracted |
-| gain_12db | 11 to 13 dB | 11.27 dB | ss_hot_bcs | extracted |
-| step_0_3 | 2.6 to 3.4 dB | 3.22 dB | slow_cold | extracted |
-| step_3_6 | 2.6 to 3.4 dB | 2.80 dB | fast_hot | extracted |
+| startup | 100 us | 75.7 us | ff_cold_wcs | extracted |
+| gain_0db | -1 to 1 dB | -0.28 dB | ss_hot_bcs | extracted |
+| gain_3db | 2 to 4 dB | 3.37 dB | ff_cold_wcs | extracted |
+| gain_6db | 5 to 7 dB | 5.54 dB | ss_hot_bcs | extracted |
+| gain_9db | 8 to 10 dB | 9.58 dB | ff_cold_wcs | extracted |
+| gain_12db | 11 to 13 dB | 11.21 dB | ss_hot_bcs | extracted |
+| step_0_3 | 2.6 to 3.4 dB | 3.23 dB | slow_cold | extracted |
+| step_3_6 | 2.6 to 3.4 dB | 2.81 dB | fast_hot | extracted |
 | step_6_9 | 2.6 to 3.4 dB | 3.19 dB | ff_cold_wcs | extracted |
-| step_9_12 | 2.6 to 3.4 dB | 2.79 dB | ss_hot_bcs | extracted |
-| bandwidth_12db | 20 MHz | 26.4 MHz | slow_cold_high | extracted |
-| hd3_0db | -40 dBc | -58.4 dBc | fast_hot | extracted |
-| hd3_12db | -40 dBc | -57.3 dBc | fast_hot_low | extracted |
-| pm_cmfb | 50 deg | 55.5 deg | ff_cold_wcs, code 0 | extracted |
-| pm_replica | 50 deg | 57.9 deg | ff_cold_wcs, code 0 | extracted |
-| offset_sigma | 3 mV | 0.75 mV | tt, 30 samples | extracted |
-| power | 1.2 mW | 0.82 mW | tt | extracted |
+| step_9_12 | 2.6 to 3.4 dB | 2.78 dB | ss_hot_bcs | extracted |
+| bandwidth_12db | 20 MHz | 26.4 MHz | slow_cold | extracted |
+| hd3_0db | -40 dBc | -58.9 dBc | fast_hot | extracted |
+| hd3_12db | -40 dBc | -57.9 dBc | fast_hot_low | extracted |
+| pm_cmfb | 50 deg | 55.9 deg | ff_cold_wcs, code 0 | extracted |
+| pm_replica | 50 deg | 58.0 deg | ff_cold_wcs, code 0 | extracted |
+| offset_sigma | 3 mV | 0.53 mV | tt, 30 samples | extracted |
+| power | 1.2 mW | 0.81 mW | tt | extracted |
 | magic_drc | 0 | 0 | the drawn core | layout |
-| model_gain | 0.3 dB | 0.069 dB | fast_hot_low | model against extracted |
+| model_gain | 0.3 dB | 0.068 dB | fast_hot_low | model against extracted |
 | logic_bench | 0 failures | 0 | tt | logic |
 | logic_reset | 0 unknown | 0 | tt | logic |
 | flow_violations | 0 | 0 | | flow |
-| flow_slack_slow | 0 ns | 0.244 ns | slow Liberty | flow |
-| flow_slack_fast | 0 ns | 0.074 ns | fast Liberty | flow |
-| noise_12db (stretch) | 15 nV/rtHz | 14.3 nV/rtHz | fast_hot_low | extracted |
-| psrr_12db (stretch) | 40 dB | 46.3 dB | tt, 30 samples | extracted |
+| flow_slack_slow | 0 ns | 0.222 ns | slow Liberty | flow |
+| flow_slack_fast | 0 ns | 0.065 ns | fast Liberty | flow |
+| noise_12db (stretch) | 15 nV/rtHz | 14.2 nV/rtHz | fast_hot_low | extracted |
+| psrr_12db (stretch) | 40 dB | 48.8 dB | tt, 30 samples | extracted |
 
-The project's own rows hold the loops, the replica's centring and the mismatch beyond the
-specification, all extracted in the same run.
+The project's own rows hold the loops, the replica's centring, the mismatch beyond the
+specification and the power-down, all extracted in the same run.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| pm_servo | 50 deg | 54.4 deg | ff_cold_wcs, code 4 |
-| pm_drain | 50 deg | 62.1 deg | ff_cold_wcs, code 4 |
-| replica_midpoint | -5 to 5 mV | -4.28 mV | ff_cold_wcs, code 0 |
-| replica_rs | -3 to 3 mV | 1.22 mV | fast_hot_low |
-| gain_0db_mismatch | -1 to 1 dB | 0.57 dB | fast_hot, 60 samples at slow_cold and fast_hot |
-| gain_12db_mismatch | 11 to 13 dB | 12.49 dB | slow_cold, 60 samples |
-| replica_split_mismatch | -2 to 2 % | -1.84 % | fast_hot, 60 samples |
+| pm_servo | 50 deg | 55.8 deg | ff_cold_wcs, code 4 |
+| pm_drain | 50 deg | 61.6 deg | ff_cold_wcs, code 4 |
+| replica_midpoint | -5 to 5 mV | -4.19 mV | ff_cold_wcs, code 0 |
+| replica_rs | -3 to 3 mV | 1.49 mV | fast_hot_low, code 0 |
+| gain_0db_mismatch | -1 to 1 dB | -0.54 dB | slow_cold, 60 samples at slow_cold and fast_hot |
+| gain_12db_mismatch | 11 to 13 dB | 11.60 dB | fast_hot, 60 samples |
+| replica_split_mismatch | -2 to 2 % | -1.87 % | fast_hot, 60 samples |
+| pd_current_tt | 0.1 uA | 0.019 uA | tt |
+| pd_current | 2 uA | 1.75 uA | fast_hot |
+| wakeup | 10 us | 48.25 us, open | ff_cold_wcs, code 4 |
+| startup_enable_late | 100 us | 76.6 us | ff_cold_wcs |
+| startup_enable_ramp | 100 us | 76.3 us | ff_cold_wcs |
 
 ## Power-down
 
@@ -112,14 +118,14 @@ is latched while EN is low and taken when EN rises. The bias returns first, and 
 after EN rises the loops are released.
 
 Sleep, from the powerdown bench (EN low from the supply ramp, mean supply current over
-20 to 40 us, a 1 MHz tone at the input) in the clean-clone CI run named above:
+20 to 40 us, a 1 MHz tone at the input) in the clean-clone CI run at 0b98af1:
 
 | corner | supply current | IREF pin | outputs |
 |---|---|---|---|
 | tt | 0.019 uA | 3.3 mV | 1 uV |
-| slow_cold | 0.014 uA | 3.9 mV | 0.6 uV |
+| slow_cold | 0.015 uA | 3.9 mV | 0.6 uV |
 | fast_hot | 1.75 uA | 3.6 mV | 0.13 mV |
-| slow_cold_high | 0.018 uA | 2.7 mV | 0.6 uV |
+| slow_cold_high | 0.018 uA | 2.7 mV | under 0.1 uV |
 | fast_hot_low | 1.57 uA | 4.5 mV | 0.14 mV |
 | ss_hot_bcs | 0.27 uA | 5.0 mV | 0.07 mV |
 | ff_cold_wcs | 0.012 uA | 2.6 mV | 1 uV |
@@ -127,27 +133,28 @@ Sleep, from the powerdown bench (EN low from the supply ramp, mean supply curren
 The limits are 0.1 uA at tt and 2 uA at every corner. At 125 C the current is leakage of
 the switches, which the held nodes' sources draw from VDD.
 
-Wake-up, from the wakeup bench: the time from EN's rising edge until the 1 MHz gain stays
+Wake-up, from the wakeup bench in the same run: the time from EN's rising edge until the 1 MHz gain stays
 within 0.1 dB of its value before the power-down and the output common mode within 5 mV,
-after 50 us asleep. The second figure is the recovery from 1 us asleep, and the third the
-settling when the code pins moved to the other end code while asleep, judged against the
-end of the record.
+after 50 us asleep. A second power-down follows in the same run. At code 4 it lasts 1 us,
+and the figure is the recovery. At code 0 it lasts 6 us with the code pins moved to code 4
+while asleep, and the figure is the settling at code 4, judged against the end of the
+record.
 
-| corner | code 0 | code 4 | 1 us asleep, code 0 / 4 | code moved asleep, 0 to 4 / 4 to 0 |
+| corner | code 0 | code 4 | 1 us asleep, code 4 | code 0 to 4 while asleep |
 |---|---|---|---|---|
-| tt | 8.25 us | 7.0 us | 3.0 / 3.0 us | 3.0 / 3.0 us |
-| slow_cold | 3.75 us | 3.75 us | 11.75 / 9.75 us | 3.75 / 3.75 us |
-| fast_hot | 2.5 us | 2.5 us | 2.5 / 2.5 us | 2.5 / 2.5 us |
-| slow_cold_high | 3.75 us | 3.75 us | 3.75 / 3.5 us | 3.5 / 3.5 us |
-| fast_hot_low | 2.5 us | 2.5 us | 2.5 / 2.5 us | 2.5 / 2.5 us |
-| ss_hot_bcs | 2.75 us | 2.75 us | 2.75 / 2.75 us | 2.75 / 2.75 us |
-| ff_cold_wcs | 20.75 us | 48.25 us | 3.5 / 23.75 us | 3.25 / 3.25 us |
+| tt | 8.25 us | 7.0 us | 3.0 us | 3.0 us |
+| slow_cold | 3.75 us | 3.75 us | 9.75 us | 3.75 us |
+| fast_hot | 2.5 us | 2.5 us | 2.5 us | 2.5 us |
+| slow_cold_high | 3.75 us | 3.75 us | 3.5 us | 3.5 us |
+| fast_hot_low | 2.5 us | 2.5 us | 2.5 us | 2.5 us |
+| ss_hot_bcs | 2.75 us | 2.75 us | 2.75 us | 2.75 us |
+| ff_cold_wcs | 20.75 us | 48.25 us | 23.75 us | 3.25 us |
 
 The limit is 10 us. At ff_cold_wcs the pair's gates wake about 40 mV below VG, and the gain
 reads up to 0.47 dB high until they have caught up through their 1 Mohm bias
 (`notes/wakeup-cold-gate-droop.md`). This row is open.
 
-The held nodes drift while asleep. At fast_hot, code 4, the bench read VCTRL falling at
+The held nodes drift while asleep. At fast_hot, code 4, the same run read VCTRL falling at
 0.79 V/ms, VCX rising at 0.54 V/ms, VG falling at 0.06 V/ms and each gate within 0.03 V/ms
 of VG. The wake-up figures above hold for 50 us asleep, over which VCTRL drifts about
 40 mV at fast_hot. Longer power-downs were not run. Past about 0.1 ms asleep at 125 C,

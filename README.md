@@ -178,7 +178,8 @@ script of its own for them.
 - MS takes its current from a copy of an eighth of a load in `vga_sources` and returns it
   through MSN, a copy of an eighth of a tail, so RX carries only the fixed RX branch current.
 - MS is not a diode. `ms_ota` holds its drain at VOCM and sets VG, so MS works at M1's drain
-  voltage as well as its current density, and RS stays within 1.3 mV of V_S at every corner
-  (`doc/notes/ms-drain-voltage.md`, `doc/design_review.rst` D1).
+  voltage as well as its current density, and RS stays within 1.5 mV of V_S at the seven
+  corners (replica_rs, -0.43 to 1.49 mV in the clean-clone CI run at 0b98af1;
+  `doc/notes/ms-drain-voltage.md`, `doc/design_review.rst` D1).
 - The replica branches run at 15 uA for a 0.35 V replica drop (two units, two reference
   strings), so the replica OTA's systematic offset is a smaller part of R_U (V3).

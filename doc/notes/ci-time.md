@@ -119,3 +119,15 @@ other bench under 700 s.
 - `hd3` no longer solves an operating point of its own ahead of its AC point, which solves
   one anyway.
 - The two configurations are signed off side by side (`make check`).
+
+## Times with power-down
+
+The clean-clone run at 0b98af1 took 1127 s on 8 cores, 956 s of it in the main
+configuration's simulations, and a rerun after a change to the documents alone took
+1132 s. A later run of nearly the same work, which added a row and printed figures but no
+simulation, took 1291 s (1105 s in the simulations). Its `function` runs took 907 s in all
+against 833 s for the same deck in the run at 0a3184e, so the time is the machine's as much
+as the project's, and the margin to 20 minutes is one to two minutes. In that later run
+the largest shares were `wakeup` (2160 s over 14 runs, on the default solver), `ac`
+(1092 s over 67), `function` (907 s over 7), `replica` (845 s over 95), `startup` (818 s
+over 21) and `model` (731 s over 7), 8797 s in all.

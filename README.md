@@ -87,7 +87,10 @@ cells come from their schematics. Each figure is the range over the corners (and
 where the row has them). The datasheet (`doc/datasheet.md`) gives every row with its worst
 corner, and earlier runs on the schematic alone are quoted in `doc/design_review.rst` and
 `doc/crossings.md`. That `.ci/run` took 18 minutes 47 seconds (1127 s) on 8 cores, with the
-two configurations signed off side by side.
+two configurations signed off side by side. Two later clean-clone runs, with the same
+simulations and only documents changed, took 1132 s at 9115c1f and 1363 s (22 minutes 43
+seconds) at 9e4c413, so CI does not yet hold its 20 minutes on every run
+(`doc/notes/ci-time.md`).
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|

@@ -127,7 +127,10 @@ configuration's simulations, and a rerun after a change to the documents alone t
 1132 s. A later run of nearly the same work, which added a row and printed figures but no
 simulation, took 1291 s (1105 s in the simulations). Its `function` runs took 907 s in all
 against 833 s for the same deck in the run at 0a3184e, so the time is the machine's as much
-as the project's, and the margin to 20 minutes is one to two minutes. In that later run
+as the project's. A third clean-clone run of the same simulations, at 9e4c413, took 1363 s
+(1162 s in the main configuration's simulations, 151 s in the planted faults), over the
+20 minutes. The simulations must lose about a fifth of their run time before CI holds its
+limit on a slow run. In that later run
 the largest shares were `wakeup` (2160 s over 14 runs, on the default solver), `ac`
 (1092 s over 67), `function` (907 s over 7), `replica` (845 s over 95), `startup` (818 s
 over 21) and `model` (731 s over 7), 8797 s in all.

@@ -4,14 +4,14 @@
 * probes one pair and joins the others.
 Xdecoder g0 g1 g2 en enb1 enb2 enb3 enb4 pd pd_b vdd 0 gain_decoder
 Xdrivers enb1 enb2 enb3 enb4 gt0 gt1 gt2 gt3 gt4 vctrl_load 0 gate_drivers
-Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg mds vbt vdd 0 vga_core
-Xsources outp outn s1 s2 md vcmfb_load vbt vg vdd 0 pd pd_b run run_b vga_sources
-Xservo vg vbt vbn vbp na q vcx_load vdd 0 pd pd_b gm_servo
-Xservo_ota q na vcx_drive vbn vdd 0 run servo_ota
-Xcmfb vcms vocm vcmfb_drive vbt vg vdd 0 pd_b cmfb_amp
-Xota ta tb vctrl_drive vbn vdd 0 run replica_ota
-Xms_ota md_sense vocm vg md vbn vdd 0 mds pd pd_b run run_b ms_ota
-Xbias iref vbn vbp ta tb rs vdd 0 pd pd_b run run_b bias_mirror
+Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg vgb md vbt vdd 0 vga_core
+Xsources outp outn s1 s2 md vcmfb_load vbt vg vdd 0 sleep sleep_b vga_sources
+Xservo vg vbt vbn vbp na q vcx_load vdd 0 sleep sleep_b gm_servo
+Xservo_ota q na vcx_drive vbn vdd 0 run run_b sleep_b servo_ota
+Xcmfb vcms vocm vcmfb_drive vbt vg vdd 0 sleep_b cmfb_amp
+Xota ta tb vctrl_drive vbn vdd 0 run run_b sleep_b replica_ota
+Xms_ota md_sense vocm vg md vbn vdd 0 vgb sleep sleep_b join_b ms_ota
+Xbias iref vbn vbp ta tb rs vdd 0 pd pd_b run run_b join join_b sleep sleep_b bias_mirror
 
 Xwire_vcmfb vcmfb_load 0 cparasitic c=15f
 Xwire_vbn vbn 0 cparasitic c=30f
@@ -19,11 +19,15 @@ Xwire_vbp vbp 0 cparasitic c=20f
 Xwire_vbt vbt 0 cparasitic c=30f
 Xwire_vg vg 0 cparasitic c=10f
 Xwire_md md 0 cparasitic c=10f
-Xwire_mds mds 0 cparasitic c=10f
-Xwire_pd pd 0 cparasitic c=40f
-Xwire_pd_b pd_b 0 cparasitic c=40f
+Xwire_vgb vgb 0 cparasitic c=10f
+Xwire_pd pd 0 cparasitic c=10f
+Xwire_pd_b pd_b 0 cparasitic c=10f
+Xwire_sleep sleep 0 cparasitic c=40f
+Xwire_sleep_b sleep_b 0 cparasitic c=40f
 Xwire_run run 0 cparasitic c=30f
 Xwire_run_b run_b 0 cparasitic c=30f
+Xwire_join join 0 cparasitic c=10f
+Xwire_join_b join_b 0 cparasitic c=10f
 
 * BENCH SIDE
 Vdd vdd 0 {vdd}

@@ -38,6 +38,10 @@ Vstep1 step1 0 pulse(0 1 {enable_start - 0.5u} 20n 20n 20n 80n 75)
 Rstep0 step0 0 1k
 Rstep1 step1 0 1k
 
+* 5 ns steps over EN's own edge, where 20 ns steps stopped the solver at slow_cold.
+Vstep2 step2 0 pulse(0 1 {enable_start - 50n} 5n 5n 5n 20n 20)
+Rstep2 step2 0 1k
+
 .control
 set num_threads=1
 let stop = stop_time

@@ -35,7 +35,7 @@ Vvcms vcms 0 0.65
 * The loop that replica_ota closes: equal currents into TA and TB, and VCTRL is where TA
 * equals TB, found by two DC sweeps, since a servo source in the operating point did not
 * converge at fast_hot. The branch currents lift X to about 0.15 V and RS to about 0.3 V.
-Xservo vss vss sp sn vcms sx sx vss vss vss vss vss vctrl ta tb rs vg vss vss vdd vss vga_core
+Xservo vss vss sp sn vcms sx sx vss vss vss vss vss vctrl ta tb rs vg vg vss vss vdd vss vga_core
 Vservo_s sx 0 0.3
 * The branch sources give out near VDD as the PMOS mirror does, so TA stays finite while
 * the sweep holds the replica off (a plain source left TA open at slow_cold).
@@ -51,7 +51,7 @@ Bservo servo 0 V = v(ta) - v(tb)
 * RREF, and TA, with no current in its lift or the replica, reading X. RS takes the
 * replica's current too, so X carries what it carries in the servo. Its replica is held on
 * from VDD, so TA reads X at every point of the sweeps.
-Xsegment vss vss gp gn vcms gx gx vss vss vss vss vss vdd gta gtb grs vg vss vss vdd vss vga_core
+Xsegment vss vss gp gn vcms gx gx vss vss vss vss vss vdd gta gtb grs vg vg vss vss vdd vss vga_core
 Vsegment_s gx 0 0.3
 Itb_segment 0 gtb {ireplica}
 Irs_segment 0 grs {isource + ireplica}
@@ -65,11 +65,11 @@ Bunit runit 0 V = {replica_units * ref_segments / ref_strings} * v(rseg)
 Bx x 0 V = v(rs) - {isource} * v(rseg) / {rx_segments}
 Bs1 s1 0 V = v(x) + {ireplica} * v(runit) / {replica_units}
 Econ on 0 vctrl 0 1
-X0 vss vss o0p o0n vcms c0s1 c0s2 on vss vss vss vss vctrl vss vss vss vg vss vss vdd vss vga_core
-X1 vss vss o1p o1n vcms c1s1 c1s2 on on vss vss vss vctrl vss vss vss vg vss vss vdd vss vga_core
-X2 vss vss o2p o2n vcms c2s1 c2s2 on on on vss vss vctrl vss vss vss vg vss vss vdd vss vga_core
-X3 vss vss o3p o3n vcms c3s1 c3s2 on on on on vss vctrl vss vss vss vg vss vss vdd vss vga_core
-X4 vss vss o4p o4n vcms c4s1 c4s2 on on on on on vctrl vss vss vss vg vss vss vdd vss vga_core
+X0 vss vss o0p o0n vcms c0s1 c0s2 on vss vss vss vss vctrl vss vss vss vg vg vss vss vdd vss vga_core
+X1 vss vss o1p o1n vcms c1s1 c1s2 on on vss vss vss vctrl vss vss vss vg vg vss vss vdd vss vga_core
+X2 vss vss o2p o2n vcms c2s1 c2s2 on on on vss vss vctrl vss vss vss vg vg vss vss vdd vss vga_core
+X3 vss vss o3p o3n vcms c3s1 c3s2 on on on on vss vctrl vss vss vss vg vg vss vss vdd vss vga_core
+X4 vss vss o4p o4n vcms c4s1 c4s2 on on on on on vctrl vss vss vss vg vg vss vss vdd vss vga_core
 V0s1 s1 c0s1 0
 V0s2 x c0s2 0
 V1s1 s1 c1s1 0

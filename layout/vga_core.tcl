@@ -34,7 +34,7 @@ foreach count $groups {
 set channels [dict create \
     bottom {VSS GT0 GT1 GT2 GT3 GT4 VCTRL X VCMS TOPA TOPB} \
     top    [concat {S1 S2} $halves {OUTP OUTN RS MD TOPA TOPB X TA TB VSS}] \
-    gate   {GP GN VG VBT BP BN}]
+    gate   {GP GN VG VBT BP BN VGB}]
 set y_mos 0.0                               ;# lower edge of the triode row
 set y_tie 3.5                               ;# substrate tie under the resistors
 set y_res 5.0                               ;# lower end of every resistor column
@@ -419,7 +419,7 @@ set x_pair_end $x2
 # The four halves are stacked P0 N0 N1 P1, so both sides share one centroid, each row 3 um
 # right of the one below: a row's drops then cross the lower rows' bodies, never their pads.
 # Both halves of a side put their inner net (BP, BN) at the right end.
-set bias_rows {{RBP0 GP BP} {RBN0 GN BN} {RBN1 VG BN} {RBP1 VG BP}}
+set bias_rows {{RBP0 GP BP} {RBN0 GN BN} {RBN1 VGB BN} {RBP1 VGB BP}}
 set bias_step 3.0
 set y_bias [expr {[track_y gate [lindex [dict get $channels gate] end]] + 1.0}]
 set row 0
@@ -512,7 +512,7 @@ dict for {net places} $extent {
 # PORTS
 set port_box(VDD) [list metal3 -3.0 [track_y bottom VSS] -2.0 [expr {[track_y bottom VSS] + 1.0}]]
 rect metal3 {*}[lrange $port_box(VDD) 1 end]
-foreach net {INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG MD VBT VDD VSS} {
+foreach net {INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG VGB MD VBT VDD VSS} {
     lassign $port_box($net) layer x1 y1 x2 y2
     box values $x1 $y1 $x2 $y2
     label $net c $layer

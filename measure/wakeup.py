@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-COLUMNS = 8
+SHORT_SLEEP = 3e-6
+DROOP_SLEEP = 20e-6
 MIN_POINTS_PER_PERIOD = 8
 WINDOW_STEP = 0.25
 GAIN_TOLERANCE_DB = 0.1
@@ -20,6 +21,10 @@ class MeasureError(Exception):
 
 # INPUT
 
+REQUIRED = ("time", "vin", "vout", "vcm", "enable")
+HELD = ("vctrl", "vcx", "gp", "gn")
+
+
 def is_number(token):
     try:
         float(token)
@@ -28,23 +33,30 @@ def is_number(token):
     return True
 
 
-def read_wrdata(path):
-    """Time, differential input, differential output, output CM and EN from wrdata's pairs."""
+def read_record(path):
+    """Columns of a wrdata record written with wr_singlescale and wr_vecnames, by name."""
     try:
         with open(path) as handle:
             lines = handle.readlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+
+    names = lines[0].split()
+    if not names or any(is_number(x) for x in names) or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: the first line is not a header of distinct names")
+    missing = [name for name in REQUIRED if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
 
     rows = []
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(lines[1:], 2):
         tokens = line.split()
         if not tokens:
             continue
-        if number == 1 and not any(is_number(x) for x in tokens):
-            continue
-        if len(tokens) != COLUMNS:
-            raise MeasureError(f"{path}:{number}: {len(tokens)} columns, expected {COLUMNS}")
+        if len(tokens) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(tokens)} columns, expected {len(names)}")
         try:
             rows.append([float(x) for x in tokens])
         except ValueError:
@@ -55,13 +67,9 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or infinite value")
-    time = data[:, 0]
-    for column in (2, 4, 6):
-        if not np.allclose(data[:, column], time, rtol=1e-6, atol=0.0):
-            raise MeasureError(f"{path}: the time columns differ")
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time axis is not increasing")
-    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    return {name: data[:, i] for i, name in enumerate(names)}
 
 
 # ANALYSIS
@@ -141,8 +149,54 @@ def reference_window(time, vout, vcm, stop, freq):
     return float(np.mean(amplitudes)), float(np.mean(cms))
 
 
+def window_mean(time, signal, start, stop):
+    """Time-weighted mean of signal from start to stop."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, signal)], signal[inside],
+                             [np.interp(stop, time, signal)]])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+def run_delay(time, run, threshold, fall, rise, stop, name="RUN"):
+    """Time from EN's rise to that of RUN (or another enable), or None where it stayed high
+    through the sleep."""
+    if not any(t < rise for t in edges(time, run, threshold, False) if t > fall):
+        return None
+    after = [t for t in edges(time, run, threshold, True) if t > rise]
+    if not after or after[0] > stop:
+        raise MeasureError(f"{name} does not rise between {rise:.4g} s and {stop:.4g} s")
+    return after[0] - rise
+
+
+def held_steps(time, level, fall, rise):
+    """Steps of a held node across one sleep, in mV, and its droop in mV/ms when the sleep is
+    long enough to read one. A sleep shorter than 3 us gives one step from before EN's
+    fall to after its rise."""
+    before = window_mean(time, level, fall - 1e-6, fall)
+    after_rise = window_mean(time, level, rise + 2e-6, rise + 3e-6)
+    asleep = rise - fall
+    if asleep < SHORT_SLEEP:
+        return {"step_mv": (after_rise - before) * 1e3}
+    steps = {"fall_mv": (window_mean(time, level, fall + 1e-6, fall + 2e-6) - before) * 1e3,
+             "rise_mv": (after_rise - window_mean(time, level, rise - 1e-6, rise)) * 1e3}
+    if asleep >= DROOP_SLEEP:
+        early = window_mean(time, level, fall + 8e-6, fall + 12e-6)
+        late = window_mean(time, level, rise - 4e-6, rise)
+        steps["droop_mv_per_ms"] = (late - early) / (rise - fall - 12e-6)
+    return steps
+
+
 def measure(path, freq, final_cases, names):
-    time, vin, vout, vcm, enable = read_wrdata(path)
+    """Figures in print order, as (name, value) pairs; a case name may repeat. Each wake is
+    judged against the periods before its own power-down, or against the end of the record.
+    VG's lowest point is taken from where the pair's gates rejoin it: the rise of JOIN where
+    the record has it, else of RUN, else of EN."""
+    record = read_record(path)
+    time, enable = record["time"], record["enable"]
+    vout, vcm = record["vout"], record["vcm"]
     threshold = 0.5 * float(np.max(enable))
     rises = edges(time, enable, threshold, True)
     falls = edges(time, enable, threshold, False)
@@ -155,15 +209,38 @@ def measure(path, freq, final_cases, names):
     period = 1.0 / freq
     before = reference_window(time, vout, vcm, falls[0] - period, freq)
     after = reference_window(time, vout, vcm, time[-1], freq)
-    input_amplitude, _ = tone(time, vin, falls[0] - 2 * period, freq)
+    input_amplitude, _ = tone(time, record["vin"], falls[0] - 2 * period, freq)
 
-    figures = {"gain_before_db": 20 * math.log10(before[0] / input_amplitude),
-               "gain_final_db": 20 * math.log10(after[0] / input_amplitude)}
-    for case, (name, edge) in enumerate(zip(names, wakes), 1):
+    figures = [("gain_before_db", 20 * math.log10(before[0] / input_amplitude)),
+               ("gain_final_db", 20 * math.log10(after[0] / input_amplitude))]
+    for case, (name, fall, edge) in enumerate(zip(names, falls, wakes), 1):
         next_falls = [t for t in falls if t > edge]
         stop = next_falls[0] if next_falls else time[-1] - REFERENCE_PERIODS * period
-        reference = after if case in final_cases else before
-        figures[name] = settle_time(time, vout, vcm, edge, stop, reference, freq)
+        if case in final_cases:
+            reference = after
+        elif case == 1:
+            reference = before
+        else:
+            reference = reference_window(time, vout, vcm, fall - period, freq)
+        figures.append((name, settle_time(time, vout, vcm, edge, stop, reference, freq)))
+
+        stem = name[:-len("_us")]
+        delays = {}
+        for enable in ("run", "join"):
+            if enable in record:
+                delays[enable] = run_delay(time, record[enable], threshold, fall, edge, stop, enable.upper())
+                figures.append((f"{stem}_{enable}_delay_us", delays[enable]))
+        if "vg" in record:
+            vg = record["vg"]
+            start = edge + (delays.get("join", delays.get("run")) or 0.0)
+            span = (time >= start) & (time <= stop)
+            lowest = float(np.min(vg[span]))
+            figures.append((f"{stem}_vg_min", lowest))
+            figures.append((f"{stem}_vg_dip_mv", (window_mean(time, vg, fall - 1e-6, fall) - lowest) * 1e3))
+        for node in HELD:
+            if node in record:
+                for key, value in held_steps(time, record[node], fall, edge).items():
+                    figures.append((f"{stem}_{node}_{key}", value))
     return figures
 
 
@@ -200,8 +277,10 @@ def main(argv=None):
     except MeasureError as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if value is None:
+    for name, value in figures:
+        if value is None and name.endswith("_delay_us"):
+            print(f"wakeup: {name} not printed, the enable stayed high through the sleep")
+        elif value is None:
             print(f"wakeup: {name} has not settled at the end of its span")
         elif name.endswith("_us"):
             print(f"{name} = {value * 1e6:.3f}")

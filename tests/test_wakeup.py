@@ -17,7 +17,9 @@ FALL1, RISE1, FALL2, RISE2, STOP = 10e-6, 20e-6, 40e-6, 41e-6, 60e-6
 
 
 def record(path, amplitude=lambda t: 0.2, cm=lambda t: 0.65, offset=lambda t: 0.0,
-           rises=(RISE1, RISE2), falls=(FALL1, FALL2), stop=STOP, gain=2.0):
+           rises=(RISE1, RISE2), falls=(FALL1, FALL2), stop=STOP, gain=2.0, extra=None):
+    """A wrdata record with one time column and a header, as the bench writes it; extra
+    maps more column names to functions of time and EN."""
     time = np.arange(0, stop + STEP / 2, STEP)
     enable = np.ones_like(time)
     for fall, rise in zip(falls, rises):
@@ -26,16 +28,17 @@ def record(path, amplitude=lambda t: 0.2, cm=lambda t: 0.65, offset=lambda t: 0.
     vout = amp * np.sin(2 * math.pi * FREQ * time + 0.3) + np.array([offset(t) for t in time])
     vin = (0.2 / gain) * np.sin(2 * math.pi * FREQ * time + 0.3)
     vcm = np.array([cm(t) for t in time])
-    columns = []
-    for values in (vin, vout, vcm, enable):
-        columns += [time, values]
-    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+    columns = {"time": time, "vin": vin, "vout": vout, "vcm": vcm, "enable": enable}
+    for name, function in (extra or {}).items():
+        columns[name] = np.array([function(t, e) for t, e in zip(time, enable)])
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.12e",
+               header=" ".join(columns), comments="")
     return path
 
 
-def run(path, final=""):
-    return wakeup.measure(str(path), FREQ, {int(x) for x in final.split(",") if x},
-                          ["first_us", "second_us"])
+def run(path, final="", names=("first_us", "second_us")):
+    """The figures as a dict; where a name repeats, the last value."""
+    return dict(wakeup.measure(str(path), FREQ, {int(x) for x in final.split(",") if x}, list(names)))
 
 
 # KNOWN ANSWERS
@@ -116,11 +119,140 @@ def test_amplitude_scale_and_offset_sign():
     assert mean == pytest.approx(-0.5, abs=0.001)
 
 
+def run_level(delay):
+    """RUN as the bias_mirror makes it: low 20 ns after EN falls, high delay after it rises."""
+    def level(t, enable):
+        for fall, rise in ((FALL1, RISE1), (FALL2, RISE2)):
+            if fall + 20e-9 <= t < rise + delay:
+                return 0.0
+        return 1.0
+    return level
+
+
+def test_run_delay_known_answer(tmp_path):
+    path = record(tmp_path / "w.txt", extra={"run": run_level(0.7e-6)})
+    figures = wakeup.measure(str(path), FREQ, set(), ["first_us", "second_us"])
+    delays = [value for name, value in figures if name.endswith("_run_delay_us")]
+    assert delays == [pytest.approx(0.7e-6, abs=2 * STEP)] * 2
+
+
+def test_run_and_join_delays_apart_either_order(tmp_path):
+    for run_after, join_after in ((1.3e-6, 2.3e-6), (2.3e-6, 1.3e-6)):
+        path = record(tmp_path / "w.txt", extra={"run": run_level(run_after), "join": run_level(join_after)})
+        figures = run(path)
+        assert figures["first_run_delay_us"] == pytest.approx(run_after, abs=2 * STEP)
+        assert figures["first_join_delay_us"] == pytest.approx(join_after, abs=2 * STEP)
+
+
+def test_run_that_stays_high_gives_no_delay(tmp_path):
+    path = record(tmp_path / "w.txt", extra={"run": lambda t, e: 1.0})
+    assert run(path)["first_run_delay_us"] is None
+
+
+def test_vg_dip_known_answer_either_wake(tmp_path):
+    # 80 mV down for 1 us after the first wake, then 30 mV after the second, and the
+    # other way round: each wake reads its own dip.
+    for first, second in ((0.08, 0.03), (0.03, 0.08)):
+        def vg(t, enable, first=first, second=second):
+            if RISE1 < t < RISE1 + 1e-6:
+                return 0.6 - first
+            if RISE2 < t < RISE2 + 1e-6:
+                return 0.6 - second
+            return 0.6
+        figures = run(record(tmp_path / "w.txt", extra={"vg": vg}))
+        assert figures["first_vg_dip_mv"] == pytest.approx(first * 1e3, abs=0.5)
+        assert figures["second_vg_dip_mv"] == pytest.approx(second * 1e3, abs=0.5)
+        assert figures["first_vg_min"] == pytest.approx(0.6 - first, abs=1e-4)
+
+
+def test_held_steps_sign_and_size(tmp_path):
+    # 5 mV down at the fall, 2 mV up at the rise of the 10 us sleep, and a net 3 mV up over
+    # the 1 us one, which is read as one step.
+    def vctrl(t, enable):
+        level = 0.9
+        if FALL1 < t:
+            level -= 5e-3
+        if RISE1 < t:
+            level += 2e-3
+        if RISE2 < t:
+            level += 3e-3
+        return level
+    figures = run(record(tmp_path / "w.txt", extra={"vctrl": vctrl}))
+    assert figures["first_vctrl_fall_mv"] == pytest.approx(-5.0, abs=0.05)
+    assert figures["first_vctrl_rise_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["second_vctrl_step_mv"] == pytest.approx(3.0, abs=0.05)
+    assert "second_vctrl_fall_mv" not in figures
+
+
+def test_droop_in_millivolts_per_millisecond(tmp_path):
+    # 0.2 V/ms down while asleep for 50 us reads -200 mV/ms.
+    fall, rise, stop = 10e-6, 60e-6, 80e-6
+    def gp(t, enable):
+        return 0.6 - 200.0 * (min(max(t, fall), rise) - fall)
+    path = record(tmp_path / "w.txt", rises=(rise,), falls=(fall,), stop=stop, extra={"gp": gp})
+    figures = run(path, names=["wakeup_us"])
+    assert figures["wakeup_gp_droop_mv_per_ms"] == pytest.approx(-200.0, rel=0.01)
+
+
+def test_each_wake_is_judged_against_its_own_power_down(tmp_path):
+    # The gain steps 0.3 dB up 5 us after the first wake and keeps it: the first wake never
+    # returns to its gain before, while the second is judged against the gain just before its
+    # own power-down and reads settled at once.
+    path = record(tmp_path / "w.txt", amplitude=lambda t: 0.2 * 10 ** (0.3 / 20) if t >= RISE1 + 5e-6 else 0.2)
+    figures = run(path)
+    assert figures["first_us"] is None
+    assert figures["second_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vg_lowest_point_counts_from_join(tmp_path):
+    # VG is 200 mV low until 1 us after the wake, where JOIN rises, then 20 mV low for 0.5 us.
+    def vg(t, enable):
+        if RISE1 <= t < RISE1 + 1e-6:
+            return 0.4
+        if RISE1 + 1.2e-6 <= t < RISE1 + 1.7e-6:
+            return 0.58
+        return 0.6
+    def join(t, enable):
+        return 0.0 if FALL1 + 40e-9 <= t < RISE1 + 1e-6 or FALL2 + 40e-9 <= t < RISE2 + 1e-6 else 1.0
+    figures = run(record(tmp_path / "w.txt", extra={"vg": vg, "join": join}))
+    assert figures["first_vg_dip_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_repeated_case_name_prints_each(tmp_path):
+    path = record(tmp_path / "w.txt", amplitude=lambda t: 0.1 if RISE2 <= t < RISE2 + 2e-6 else 0.2)
+    figures = wakeup.measure(str(path), FREQ, set(), ["pulse_us", "pulse_us"])
+    values = [value for name, value in figures if name == "pulse_us"]
+    assert values[0] == pytest.approx(0.0, abs=1e-9)
+    assert 2.0e-6 < values[1] <= 3.0e-6
+
+
 # BAD INPUT
 
 def test_missing_file(tmp_path):
     with pytest.raises(wakeup.MeasureError):
         run(tmp_path / "absent.txt")
+
+
+def test_missing_column(tmp_path):
+    path = record(tmp_path / "w.txt")
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("vcm", "vcx")
+    path.write_text("\n".join(lines))
+    with pytest.raises(wakeup.MeasureError):
+        run(path)
+
+
+def test_record_without_header(tmp_path):
+    path = record(tmp_path / "w.txt")
+    path.write_text("\n".join(path.read_text().splitlines()[1:]))
+    with pytest.raises(wakeup.MeasureError):
+        run(path)
+
+
+def test_run_that_never_rises_again_fails(tmp_path):
+    path = record(tmp_path / "w.txt", extra={"run": lambda t, e: 0.0 if t > FALL1 else 1.0})
+    with pytest.raises(wakeup.MeasureError):
+        run(path)
 
 
 def test_garbled_line(tmp_path):

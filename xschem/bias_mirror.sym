@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -70 80 -70 {}
-L 4 80 -70 80 150 {}
-L 4 -80 150 80 150 {}
-L 4 -80 -70 -80 150 {}
+L 4 80 -70 80 230 {}
+L 4 -80 230 80 230 {}
+L 4 -80 -70 -80 230 {}
 L 4 -100 -50 -80 -50 {}
 L 4 80 -50 100 -50 {}
 L 4 80 -30 100 -30 {}
@@ -36,7 +36,7 @@ T {ITX} 75 44 0 1 0.2 0.2 {}
 T {VDD} -75 -16 0 0 0.2 0.2 {}
 T {VSS} -75 4 0 0 0.2 0.2 {}
 T {@symname} -80 -100 0 0 0.3 0.3 {}
-T {@name} -80 155 0 0 0.2 0.2 {}
+T {@name} -80 235 0 0 0.2 0.2 {}
 L 4 80 70 100 70 {}
 B 5 97.5 67.5 102.5 72.5 {name=PD dir=in}
 T {PD} 75 64 0 1 0.2 0.2 {}
@@ -49,3 +49,15 @@ T {RUN} 75 104 0 1 0.2 0.2 {}
 L 4 80 130 100 130 {}
 B 5 97.5 127.5 102.5 132.5 {name=RUN_B dir=out}
 T {RUN_B} 75 124 0 1 0.2 0.2 {}
+L 4 80 150 100 150 {}
+B 5 97.5 147.5 102.5 152.5 {name=JOIN dir=out}
+T {JOIN} 75 144 0 1 0.2 0.2 {}
+L 4 80 170 100 170 {}
+B 5 97.5 167.5 102.5 172.5 {name=JOIN_B dir=out}
+T {JOIN_B} 75 164 0 1 0.2 0.2 {}
+L 4 80 190 100 190 {}
+B 5 97.5 187.5 102.5 192.5 {name=SLEEP dir=out}
+T {SLEEP} 75 184 0 1 0.2 0.2 {}
+L 4 80 210 100 210 {}
+B 5 97.5 207.5 102.5 212.5 {name=SLEEP_B dir=out}
+T {SLEEP_B} 75 204 0 1 0.2 0.2 {}

@@ -13,7 +13,7 @@ PORTS = (
     ("INP", "ipin"), ("INN", "ipin"), ("OUTP", "opin"), ("OUTN", "opin"), ("VCMS", "opin"),
     ("S1", "iopin"), ("S2", "iopin"), ("GT0", "ipin"), ("GT1", "ipin"), ("GT2", "ipin"),
     ("GT3", "ipin"), ("GT4", "ipin"), ("VCTRL", "ipin"), ("TA", "iopin"), ("TB", "iopin"),
-    ("RS", "iopin"), ("VG", "iopin"), ("MD", "iopin"), ("VBT", "ipin"), ("VDD", "iopin"),
+    ("RS", "iopin"), ("VG", "iopin"), ("VGB", "ipin"), ("MD", "iopin"), ("VBT", "ipin"), ("VDD", "iopin"),
     ("VSS", "iopin"),
 )
 
@@ -251,14 +251,14 @@ def main():
                                note="AC coupling, about 8 pF\nhigh-pass about 20 kHz"), 100, 0)
     sheet.standalone(capacitor("CN", "INN", "GN", "73u", note="matched to CP"), 460, 0)
     sheet.standalone(resistor("RBP0", "GP", "BP", ("0.5u", "170u"), "rhigh",
-                              note="gate bias from VG, two in series\n"
+                              note="gate bias from VGB, two in series\n"
                                    "for about 1M: its noise current\n"
                                    "was a tenth of the input noise"), 820, 0)
-    sheet.standalone(resistor("RBP1", "BP", "VG", ("0.5u", "170u"), "rhigh",
+    sheet.standalone(resistor("RBP1", "BP", "VGB", ("0.5u", "170u"), "rhigh",
                               note="second half of RBP"), 1180, 0)
     sheet.standalone(resistor("RBN0", "GN", "BN", ("0.5u", "170u"), "rhigh",
                               note="matched to RBP0"), 1540, 0)
-    sheet.standalone(resistor("RBN1", "BN", "VG", ("0.5u", "170u"), "rhigh",
+    sheet.standalone(resistor("RBN1", "BN", "VGB", ("0.5u", "170u"), "rhigh",
                               note="matched to RBP1"), 1900, 0)
     notes = ["unit segment\n7 in parallel carry the\n75 uA of the replica branches,\nso RS = V_S about 0.3 V"]
     notes += ["unit segment"] * 6

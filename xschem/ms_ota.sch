@@ -11,7 +11,7 @@ T {LOADS AND MIRRORS} 0 -150 0 0 0.5 0.5 {}
 T {OUTPUT SINK} 800 250 0 0 0.5 0.5 {}
 T {COMPENSATION} 0 1050 0 0 0.5 0.5 {}
 T {INP is the non-inverting input:
-OUT rises with INP} -420 300 0 0 0.3 0.3 {}
+OUT rises with INP} -420 460 0 0 0.3 0.3 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=INN}
 C {opin.sym} -300 80 0 1 {name=p3 lab=OUT}
@@ -19,11 +19,10 @@ C {iopin.sym} -300 120 0 1 {name=p4 lab=COMP}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=VBN}
 C {iopin.sym} -300 200 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -300 240 0 1 {name=p7 lab=VSS}
-C {iopin.sym} -300 280 0 1 {name=p100 lab=MS}
+C {iopin.sym} -300 280 0 1 {name=p100 lab=GB}
 C {ipin.sym} -300 320 0 0 {name=p101 lab=PD}
 C {ipin.sym} -300 360 0 0 {name=p102 lab=PD_B}
-C {ipin.sym} -300 400 0 0 {name=p103 lab=RUN}
-C {ipin.sym} -300 440 0 0 {name=p104 lab=RUN_B}
+C {ipin.sym} -300 400 0 0 {name=p103 lab=JOIN_B}
 T {tail, one reference unit (10 uA):
 enough to take up what the gm
 servo leaves on VG} 220 880 0 0 0.25 0.25 {}
@@ -199,10 +198,10 @@ spiceprefix=X
 C {lab_pin.sym} 100 1140 0 1 {name=l37 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 100 1260 0 1 {name=l38 sig_type=std_logic lab=COMP}
 T {POWER-DOWN} 0 1450 0 0 0.5 0.5 {}
-T {holds VG until the bias is back:
-the tail and NDO's source open,
-PA goes up and ND down} 40 1680 0 0 0.25 0.25 {}
-N 20 1600 60 1600 {lab=RUN}
+T {holds the OTA while the bias is
+off: the tail and NDO's source
+open, PA goes up and ND down} 40 1680 0 0 0.25 0.25 {}
+N 20 1600 60 1600 {lab=PD_B}
 N 100 1600 160 1600 {lab=VSS}
 N 100 1540 100 1570 {lab=TS}
 N 100 1630 100 1660 {lab=VSS}
@@ -214,11 +213,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1600 0 0 {name=l1001 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 20 1600 0 0 {name=l1001 sig_type=std_logic lab=PD_B}
 C {lab_pin.sym} 160 1600 0 1 {name=l1002 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 1540 0 1 {name=l1003 sig_type=std_logic lab=TS}
 C {lab_pin.sym} 100 1660 0 1 {name=l1004 sig_type=std_logic lab=VSS}
-N 380 1600 420 1600 {lab=RUN}
+N 380 1600 420 1600 {lab=PD_B}
 N 460 1600 520 1600 {lab=VSS}
 N 460 1540 460 1570 {lab=NDS}
 N 460 1630 460 1660 {lab=VSS}
@@ -230,11 +229,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 1600 0 0 {name=l1005 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 380 1600 0 0 {name=l1005 sig_type=std_logic lab=PD_B}
 C {lab_pin.sym} 520 1600 0 1 {name=l1006 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 1540 0 1 {name=l1007 sig_type=std_logic lab=NDS}
 C {lab_pin.sym} 460 1660 0 1 {name=l1008 sig_type=std_logic lab=VSS}
-N 740 1600 780 1600 {lab=RUN}
+N 740 1600 780 1600 {lab=PD_B}
 N 820 1600 880 1600 {lab=VDD}
 N 820 1540 820 1570 {lab=VDD}
 N 820 1630 820 1660 {lab=PA}
@@ -246,15 +245,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1600 0 0 {name=l1009 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 740 1600 0 0 {name=l1009 sig_type=std_logic lab=PD_B}
 C {lab_pin.sym} 880 1600 0 1 {name=l1010 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1540 0 1 {name=l1011 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1660 0 1 {name=l1012 sig_type=std_logic lab=PA}
-N 2540 1600 2580 1600 {lab=RUN_B}
-N 2620 1600 2680 1600 {lab=VSS}
-N 2620 1540 2620 1570 {lab=ND}
-N 2620 1630 2620 1660 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1600 0 0 {name=MHD
+N 1100 1600 1140 1600 {lab=PD}
+N 1180 1600 1240 1600 {lab=VSS}
+N 1180 1540 1180 1570 {lab=ND}
+N 1180 1630 1180 1660 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1600 0 0 {name=MHD
 l=0.13u
 w=1u
 ng=1
@@ -262,18 +261,18 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2540 1600 0 0 {name=l1013 sig_type=std_logic lab=RUN_B}
-C {lab_pin.sym} 2680 1600 0 1 {name=l1014 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2620 1540 0 1 {name=l1015 sig_type=std_logic lab=ND}
-C {lab_pin.sym} 2620 1660 0 1 {name=l1016 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 1600 0 0 {name=l1013 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1240 1600 0 1 {name=l1014 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 1540 0 1 {name=l1015 sig_type=std_logic lab=ND}
+C {lab_pin.sym} 1180 1660 0 1 {name=l1016 sig_type=std_logic lab=VSS}
 T {lifts NDO's source while held:
 with its gate at VSS it leaks 27 nA
-from VG at fast_hot otherwise} 2920 1680 0 0 0.25 0.25 {}
-N 2900 1600 2940 1600 {lab=RUN}
-N 2980 1600 3040 1600 {lab=VDD}
-N 2980 1540 2980 1570 {lab=VDD}
-N 2980 1630 2980 1660 {lab=NDS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 1600 0 0 {name=MNU
+from VG at fast_hot otherwise} 1480 1680 0 0 0.25 0.25 {}
+N 1460 1600 1500 1600 {lab=PD_B}
+N 1540 1600 1600 1600 {lab=VDD}
+N 1540 1540 1540 1570 {lab=VDD}
+N 1540 1630 1540 1660 {lab=NDS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 1600 0 0 {name=MNU
 l=0.13u
 w=0.5u
 ng=1
@@ -281,80 +280,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2900 1600 0 0 {name=l1017 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 3040 1600 0 1 {name=l1018 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2980 1540 0 1 {name=l1019 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2980 1660 0 1 {name=l1020 sig_type=std_logic lab=NDS}
-T {opens MS's drain until the bias
-is back; wide, with its well on its
-source, as its drop adds to MS's Vds} 1120 1680 0 0 0.25 0.25 {}
-N 1100 1600 1140 1600 {lab=RUN}
-N 1180 1600 1240 1600 {lab=VSS}
-N 1180 1540 1180 1570 {lab=MS}
-N 1180 1630 1180 1660 {lab=COMP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1600 0 0 {name=MSN
-l=0.13u
-w=10u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1100 1600 0 0 {name=l1021 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 1240 1600 0 1 {name=l1022 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 1540 0 1 {name=l1023 sig_type=std_logic lab=MS}
-C {lab_pin.sym} 1180 1660 0 1 {name=l1024 sig_type=std_logic lab=COMP}
-N 1460 1600 1500 1600 {lab=RUN_B}
-N 1540 1600 1600 1600 {lab=COMP}
-N 1540 1540 1540 1570 {lab=COMP}
-N 1540 1630 1540 1660 {lab=MS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 1600 0 0 {name=MSP
-l=0.13u
-w=160u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1460 1600 0 0 {name=l1025 sig_type=std_logic lab=RUN_B}
-C {lab_pin.sym} 1600 1600 0 1 {name=l1026 sig_type=std_logic lab=COMP}
-C {lab_pin.sym} 1540 1540 0 1 {name=l1027 sig_type=std_logic lab=COMP}
-C {lab_pin.sym} 1540 1660 0 1 {name=l1028 sig_type=std_logic lab=MS}
-T {holds MD at VOCM while asleep,
-where the loop keeps it, so the
-Miller capacitor keeps its charge} 1840 1680 0 0 0.25 0.25 {}
-N 1820 1600 1860 1600 {lab=RUN_B}
-N 1900 1600 1960 1600 {lab=VSS}
-N 1900 1540 1900 1570 {lab=COMP}
-N 1900 1630 1900 1660 {lab=INN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1600 0 0 {name=MCN
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 1600 0 0 {name=l1029 sig_type=std_logic lab=RUN_B}
-C {lab_pin.sym} 1960 1600 0 1 {name=l1030 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1900 1540 0 1 {name=l1031 sig_type=std_logic lab=COMP}
-C {lab_pin.sym} 1900 1660 0 1 {name=l1032 sig_type=std_logic lab=INN}
-N 2180 1600 2220 1600 {lab=RUN}
-N 2260 1600 2320 1600 {lab=VDD}
-N 2260 1540 2260 1570 {lab=INN}
-N 2260 1630 2260 1660 {lab=COMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1600 0 0 {name=MCP
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2180 1600 0 0 {name=l1033 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 2320 1600 0 1 {name=l1034 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2260 1540 0 1 {name=l1035 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 2260 1660 0 1 {name=l1036 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1460 1600 0 0 {name=l1017 sig_type=std_logic lab=PD_B}
+C {lab_pin.sym} 1600 1600 0 1 {name=l1018 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 1540 0 1 {name=l1019 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 1660 0 1 {name=l1020 sig_type=std_logic lab=NDS}
 T {START-UP AID} 0 1950 0 0 0.5 0.5 {}
 T {senses VG: off only while VG
 is below about 0.35 V} 40 2180 0 0 0.25 0.25 {}
@@ -458,3 +387,29 @@ C {lab_pin.sym} 1460 2100 0 0 {name=l1057 sig_type=std_logic lab=KN}
 C {lab_pin.sym} 1600 2100 0 1 {name=l1058 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 2040 0 1 {name=l1059 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 2160 0 1 {name=l1060 sig_type=std_logic lab=COMP}
+T {GATE BIAS SWITCH} 0 2550 0 0 0.5 0.5 {}
+T {joins GB, the far end of the pair's
+1 Mohm gate bias, to VG while JOIN
+is high. PMOS with its well on GB:
+it conducts at -40 C, and when off
+it leaks nothing from the held gates
+into VG, which collapses while
+asleep. 8 um: narrower, it left the
+operating point unsolved at ff,
+-40 C with KLU (gate-switch-well.md)} 40 2780 0 0 0.25 0.25 {}
+N 20 2700 60 2700 {lab=JOIN_B}
+N 100 2700 160 2700 {lab=GB}
+N 100 2640 100 2670 {lab=OUT}
+N 100 2730 100 2760 {lab=GB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 2700 0 0 {name=MGS
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2700 0 0 {name=l1061 sig_type=std_logic lab=JOIN_B}
+C {lab_pin.sym} 160 2700 0 1 {name=l1062 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 100 2640 0 1 {name=l1063 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 100 2760 0 1 {name=l1064 sig_type=std_logic lab=GB}

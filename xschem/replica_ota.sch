@@ -28,7 +28,7 @@ T {about 20 pF, dominant pole of
 the replica loop, holds VCTRL
 through code steps} 40 1280 0 0 0.25 0.25 {}
 T {INP is the non-inverting
-input, on the diode side} -420 300 0 0 0.3 0.3 {}
+input, on the diode side} -420 380 0 0 0.3 0.3 {}
 N 200 800 240 800 {lab=VBN}
 N 280 800 340 800 {lab=VSS}
 N 280 740 280 770 {lab=TAIL}
@@ -39,7 +39,7 @@ N 100 340 100 370 {lab=MIR}
 N 100 430 100 460 {lab=TAIL}
 N 380 400 420 400 {lab=INN}
 N 460 400 520 400 {lab=VSS}
-N 460 340 460 370 {lab=OUT}
+N 460 340 460 370 {lab=OI}
 N 460 430 460 460 {lab=TAIL}
 N 20 0 60 0 {lab=MIR}
 N 100 0 160 0 {lab=VDD}
@@ -48,7 +48,7 @@ N 100 30 100 60 {lab=MIR}
 N 380 0 420 0 {lab=MIR}
 N 460 0 520 0 {lab=VDD}
 N 460 -60 460 -30 {lab=VDD}
-N 460 30 460 60 {lab=OUT}
+N 460 30 460 60 {lab=OI}
 N 100 1140 100 1170 {lab=OUT}
 N 100 1230 100 1260 {lab=VSS}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
@@ -58,6 +58,8 @@ C {ipin.sym} -300 120 0 0 {name=p4 lab=VBN}
 C {iopin.sym} -300 160 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -300 200 0 1 {name=p6 lab=VSS}
 C {ipin.sym} -300 240 0 0 {name=p100 lab=RUN}
+C {ipin.sym} -300 280 0 0 {name=p101 lab=RUN_B}
+C {ipin.sym} -300 320 0 0 {name=p102 lab=PD_B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MT
 l=1.25u
 w=1.6u
@@ -92,7 +94,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 380 400 0 0 {name=l15 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 520 400 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 340 0 1 {name=l17 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 460 340 0 1 {name=l17 sig_type=std_logic lab=OI}
 C {lab_pin.sym} 460 460 0 1 {name=l18 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=PD
 l=8u
@@ -117,7 +119,7 @@ spiceprefix=X
 C {lab_pin.sym} 380 0 0 0 {name=l23 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 520 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 -60 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 60 0 1 {name=l26 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 460 60 0 1 {name=l26 sig_type=std_logic lab=OI}
 C {sg13g2_pr/cap_cmim.sym} 100 1200 0 0 {name=C
 model=cap_cmim
 w=115u
@@ -164,9 +166,11 @@ C {lab_pin.sym} 380 1600 0 0 {name=l1005 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 520 1600 0 1 {name=l1006 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 1540 0 1 {name=l1007 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 1660 0 1 {name=l1008 sig_type=std_logic lab=MIR}
-T {lifts the tail's source while held,
-so MN is off with a negative Vgs} 760 1680 0 0 0.25 0.25 {}
-N 740 1600 780 1600 {lab=RUN}
+T {lifts the tail's source while the
+bias is off, so MN is off with a
+negative Vgs; on PD_B, so it cannot
+feed the tail while the bias returns} 760 1680 0 0 0.25 0.25 {}
+N 740 1600 780 1600 {lab=PD_B}
 N 820 1600 880 1600 {lab=VDD}
 N 820 1540 820 1570 {lab=VDD}
 N 820 1630 820 1660 {lab=TS}
@@ -178,7 +182,48 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1600 0 0 {name=l1009 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 740 1600 0 0 {name=l1009 sig_type=std_logic lab=PD_B}
 C {lab_pin.sym} 880 1600 0 1 {name=l1010 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1540 0 1 {name=l1011 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1660 0 1 {name=l1012 sig_type=std_logic lab=TS}
+T {OUTPUT SWITCH} 0 1950 0 0 0.5 0.5 {}
+T {joins OI to OUT while RUN is high:
+with the tail open, the pair would
+join OUT to MIR, which MHM pulls
+to VDD, and drag the held output;
+small, it carries only the output
+current} 40 2180 0 0 0.25 0.25 {}
+N 20 2100 60 2100 {lab=RUN}
+N 100 2100 160 2100 {lab=VSS}
+N 100 2040 100 2070 {lab=OI}
+N 100 2130 100 2160 {lab=OUT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 2100 0 0 {name=MON
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2100 0 0 {name=l1013 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 160 2100 0 1 {name=l1014 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 2040 0 1 {name=l1015 sig_type=std_logic lab=OI}
+C {lab_pin.sym} 100 2160 0 1 {name=l1016 sig_type=std_logic lab=OUT}
+T {PMOS half, twice MON's width
+for an even on-resistance} 400 2180 0 0 0.25 0.25 {}
+N 380 2100 420 2100 {lab=RUN_B}
+N 460 2100 520 2100 {lab=VDD}
+N 460 2040 460 2070 {lab=OUT}
+N 460 2130 460 2160 {lab=OI}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 2100 0 0 {name=MOP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 2100 0 0 {name=l1017 sig_type=std_logic lab=RUN_B}
+C {lab_pin.sym} 520 2100 0 1 {name=l1018 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 2040 0 1 {name=l1019 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 460 2160 0 1 {name=l1020 sig_type=std_logic lab=OI}

@@ -7,72 +7,75 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -190 80 -190 {}
-L 4 80 -190 80 190 {}
-L 4 -80 190 80 190 {}
-L 4 -80 -190 -80 190 {}
-L 4 -100 -170 -80 -170 {}
-L 4 -100 -150 -80 -150 {}
-L 4 80 -170 100 -170 {}
-L 4 80 -150 100 -150 {}
-L 4 80 -130 100 -130 {}
-L 4 -100 -130 -80 -130 {}
-L 4 -100 -110 -80 -110 {}
-L 4 -100 -90 -80 -90 {}
-L 4 -100 -70 -80 -70 {}
-L 4 -100 -50 -80 -50 {}
-L 4 -100 -30 -80 -30 {}
-L 4 -100 -10 -80 -10 {}
-L 4 -100 10 -80 10 {}
-L 4 -100 30 -80 30 {}
-L 4 -100 50 -80 50 {}
-L 4 -100 70 -80 70 {}
-L 4 -100 90 -80 90 {}
-L 4 -100 110 -80 110 {}
-L 4 -100 130 -80 130 {}
-L 4 -100 150 -80 150 {}
-L 4 -100 170 -80 170 {}
-B 5 -102.5 -172.5 -97.5 -167.5 {name=INP dir=in}
-B 5 -102.5 -152.5 -97.5 -147.5 {name=INN dir=in}
-B 5 97.5 -172.5 102.5 -167.5 {name=OUTP dir=out}
-B 5 97.5 -152.5 102.5 -147.5 {name=OUTN dir=out}
-B 5 97.5 -132.5 102.5 -127.5 {name=VCMS dir=out}
-B 5 -102.5 -132.5 -97.5 -127.5 {name=S1 dir=inout}
-B 5 -102.5 -112.5 -97.5 -107.5 {name=S2 dir=inout}
-B 5 -102.5 -92.5 -97.5 -87.5 {name=GT0 dir=in}
-B 5 -102.5 -72.5 -97.5 -67.5 {name=GT1 dir=in}
-B 5 -102.5 -52.5 -97.5 -47.5 {name=GT2 dir=in}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=GT3 dir=in}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=GT4 dir=in}
-B 5 -102.5 7.5 -97.5 12.5 {name=VCTRL dir=in}
-B 5 -102.5 27.5 -97.5 32.5 {name=TA dir=inout}
-B 5 -102.5 47.5 -97.5 52.5 {name=TB dir=inout}
-B 5 -102.5 67.5 -97.5 72.5 {name=RS dir=inout}
-B 5 -102.5 87.5 -97.5 92.5 {name=VG dir=inout}
-B 5 -102.5 107.5 -97.5 112.5 {name=MD dir=inout}
-B 5 -102.5 127.5 -97.5 132.5 {name=VBT dir=in}
-B 5 -102.5 147.5 -97.5 152.5 {name=VDD dir=inout}
-B 5 -102.5 167.5 -97.5 172.5 {name=VSS dir=inout}
-T {INP} -75 -176 0 0 0.2 0.2 {}
-T {INN} -75 -156 0 0 0.2 0.2 {}
-T {OUTP} 75 -176 0 1 0.2 0.2 {}
-T {OUTN} 75 -156 0 1 0.2 0.2 {}
-T {VCMS} 75 -136 0 1 0.2 0.2 {}
-T {S1} -75 -136 0 0 0.2 0.2 {}
-T {S2} -75 -116 0 0 0.2 0.2 {}
-T {GT0} -75 -96 0 0 0.2 0.2 {}
-T {GT1} -75 -76 0 0 0.2 0.2 {}
-T {GT2} -75 -56 0 0 0.2 0.2 {}
-T {GT3} -75 -36 0 0 0.2 0.2 {}
-T {GT4} -75 -16 0 0 0.2 0.2 {}
-T {VCTRL} -75 4 0 0 0.2 0.2 {}
-T {TA} -75 24 0 0 0.2 0.2 {}
-T {TB} -75 44 0 0 0.2 0.2 {}
-T {RS} -75 64 0 0 0.2 0.2 {}
-T {VG} -75 84 0 0 0.2 0.2 {}
-T {MD} -75 104 0 0 0.2 0.2 {}
-T {VBT} -75 124 0 0 0.2 0.2 {}
-T {VDD} -75 144 0 0 0.2 0.2 {}
-T {VSS} -75 164 0 0 0.2 0.2 {}
-T {@symname} -80 -220 0 0 0.3 0.3 {}
-T {@name} -80 195 0 0 0.2 0.2 {}
+L 4 -80 -200 80 -200 {}
+L 4 80 -200 80 200 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -200 -80 200 {}
+L 4 -100 -180 -80 -180 {}
+L 4 -100 -160 -80 -160 {}
+L 4 80 -180 100 -180 {}
+L 4 80 -160 100 -160 {}
+L 4 80 -140 100 -140 {}
+L 4 -100 -140 -80 -140 {}
+L 4 -100 -120 -80 -120 {}
+L 4 -100 -100 -80 -100 {}
+L 4 -100 -80 -80 -80 {}
+L 4 -100 -60 -80 -60 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 20 -80 20 {}
+L 4 -100 40 -80 40 {}
+L 4 -100 60 -80 60 {}
+L 4 -100 80 -80 80 {}
+L 4 -100 100 -80 100 {}
+L 4 -100 120 -80 120 {}
+L 4 -100 140 -80 140 {}
+L 4 -100 160 -80 160 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 -182.5 -97.5 -177.5 {name=INP dir=in}
+B 5 -102.5 -162.5 -97.5 -157.5 {name=INN dir=in}
+B 5 97.5 -182.5 102.5 -177.5 {name=OUTP dir=out}
+B 5 97.5 -162.5 102.5 -157.5 {name=OUTN dir=out}
+B 5 97.5 -142.5 102.5 -137.5 {name=VCMS dir=out}
+B 5 -102.5 -142.5 -97.5 -137.5 {name=S1 dir=inout}
+B 5 -102.5 -122.5 -97.5 -117.5 {name=S2 dir=inout}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=GT0 dir=in}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=GT1 dir=in}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=GT2 dir=in}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=GT3 dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=GT4 dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VCTRL dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=TA dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=TB dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=RS dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=VG dir=inout}
+B 5 -102.5 97.5 -97.5 102.5 {name=VGB dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=MD dir=inout}
+B 5 -102.5 137.5 -97.5 142.5 {name=VBT dir=in}
+B 5 -102.5 157.5 -97.5 162.5 {name=VDD dir=inout}
+B 5 -102.5 177.5 -97.5 182.5 {name=VSS dir=inout}
+T {INP} -75 -186 0 0 0.2 0.2 {}
+T {INN} -75 -166 0 0 0.2 0.2 {}
+T {OUTP} 75 -186 0 1 0.2 0.2 {}
+T {OUTN} 75 -166 0 1 0.2 0.2 {}
+T {VCMS} 75 -146 0 1 0.2 0.2 {}
+T {S1} -75 -146 0 0 0.2 0.2 {}
+T {S2} -75 -126 0 0 0.2 0.2 {}
+T {GT0} -75 -106 0 0 0.2 0.2 {}
+T {GT1} -75 -86 0 0 0.2 0.2 {}
+T {GT2} -75 -66 0 0 0.2 0.2 {}
+T {GT3} -75 -46 0 0 0.2 0.2 {}
+T {GT4} -75 -26 0 0 0.2 0.2 {}
+T {VCTRL} -75 -6 0 0 0.2 0.2 {}
+T {TA} -75 14 0 0 0.2 0.2 {}
+T {TB} -75 34 0 0 0.2 0.2 {}
+T {RS} -75 54 0 0 0.2 0.2 {}
+T {VG} -75 74 0 0 0.2 0.2 {}
+T {VGB} -75 94 0 0 0.2 0.2 {}
+T {MD} -75 114 0 0 0.2 0.2 {}
+T {VBT} -75 134 0 0 0.2 0.2 {}
+T {VDD} -75 154 0 0 0.2 0.2 {}
+T {VSS} -75 174 0 0 0.2 0.2 {}
+T {@symname} -80 -230 0 0 0.3 0.3 {}
+T {@name} -80 205 0 0 0.2 0.2 {}

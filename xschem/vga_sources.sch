@@ -68,16 +68,14 @@ C {opin.sym} -300 0 0 1 {name=p1 lab=OUTP}
 C {opin.sym} -300 40 0 1 {name=p2 lab=OUTN}
 C {opin.sym} -300 80 0 1 {name=p3 lab=S1}
 C {opin.sym} -300 120 0 1 {name=p4 lab=S2}
-C {ipin.sym} -300 160 0 0 {name=p5 lab=VCMFB}
-C {ipin.sym} -300 200 0 0 {name=p6 lab=VBT}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=VG}
-C {opin.sym} -300 360 0 1 {name=p10 lab=MD}
-C {iopin.sym} -300 280 0 1 {name=p8 lab=VDD}
-C {iopin.sym} -300 320 0 1 {name=p9 lab=VSS}
+C {opin.sym} -300 160 0 1 {name=p5 lab=MD}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=VCMFB}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=VBT}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=VG}
+C {iopin.sym} -300 320 0 1 {name=p9 lab=VDD}
+C {iopin.sym} -300 360 0 1 {name=p10 lab=VSS}
 C {ipin.sym} -300 400 0 0 {name=p100 lab=PD}
 C {ipin.sym} -300 440 0 0 {name=p101 lab=PD_B}
-C {ipin.sym} -300 480 0 0 {name=p102 lab=RUN}
-C {ipin.sym} -300 520 0 0 {name=p103 lab=RUN_B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=M3
 l=1.25u
 w=204.8u
@@ -186,11 +184,15 @@ C {lab_pin.sym} 1460 400 0 0 {name=l42 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1600 400 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 340 0 1 {name=l44 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 1540 460 0 1 {name=l45 sig_type=std_logic lab=LS}
-T {MS feed, an eighth of M5:\nwith MPFT it carries an eighth\nof a tail, which MSN sinks,\nso RX carries ITX alone;\ninto MS's drain MD} 1480 80 0 0 0.25 0.25 {}
+T {MS feed, an eighth of M5:
+with MPFT it carries an eighth
+of a tail, which MSN sinks,
+so RX carries ITX alone;
+into MS's drain MD} 1480 80 0 0 0.25 0.25 {}
 N 1460 0 1500 0 {lab=VBPT}
 N 1540 0 1600 0 {lab=VDD}
 N 1540 -60 1540 -30 {lab=VDD}
-N 1540 30 1540 60 {lab=MDF}
+N 1540 30 1540 60 {lab=MD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 0 0 0 {name=MPF
 l=4u
 w=61u
@@ -202,12 +204,13 @@ spiceprefix=X
 C {lab_pin.sym} 1460 0 0 0 {name=l46 sig_type=std_logic lab=VBPT}
 C {lab_pin.sym} 1600 0 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 -60 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 60 0 1 {name=l49 sig_type=std_logic lab=MDF}
-T {MS feed, trim part:\none of the 8 units of M5T} 1840 80 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1540 60 0 1 {name=l49 sig_type=std_logic lab=MD}
+T {MS feed, trim part:
+one of the 8 units of M5T} 1840 80 0 0 0.25 0.25 {}
 N 1820 0 1860 0 {lab=VCMFB}
 N 1900 0 1960 0 {lab=VDD}
 N 1900 -60 1900 -30 {lab=VDD}
-N 1900 30 1900 60 {lab=MDF}
+N 1900 30 1900 60 {lab=MD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MPFT
 l=0.75u
 w=3u
@@ -219,7 +222,7 @@ spiceprefix=X
 C {lab_pin.sym} 1820 0 0 0 {name=l50 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 1960 0 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1900 -60 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1900 60 0 1 {name=l53 sig_type=std_logic lab=MDF}
+C {lab_pin.sym} 1900 60 0 1 {name=l53 sig_type=std_logic lab=MD}
 T {POWER-DOWN} 0 1250 0 0 0.5 0.5 {}
 T {loads off: VBPT to VDD} 40 1480 0 0 0.25 0.25 {}
 N 20 1400 60 1400 {lab=PD_B}
@@ -293,38 +296,3 @@ C {lab_pin.sym} 1100 1400 0 0 {name=l1013 sig_type=std_logic lab=PD_B}
 C {lab_pin.sym} 1240 1400 0 1 {name=l1014 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1340 0 1 {name=l1015 sig_type=std_logic lab=LS}
 C {lab_pin.sym} 1180 1460 0 1 {name=l1016 sig_type=std_logic lab=LC}
-T {MS's feed joins MD with MS, once
-the bias is back; well on its source
-for a low Vt} 1480 1480 0 0 0.25 0.25 {}
-N 1460 1400 1500 1400 {lab=RUN}
-N 1540 1400 1600 1400 {lab=VSS}
-N 1540 1340 1540 1370 {lab=MDF}
-N 1540 1430 1540 1460 {lab=MD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1400 0 0 {name=MFN
-l=0.13u
-w=6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1460 1400 0 0 {name=l1017 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 1600 1400 0 1 {name=l1018 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1540 1340 0 1 {name=l1019 sig_type=std_logic lab=MDF}
-C {lab_pin.sym} 1540 1460 0 1 {name=l1020 sig_type=std_logic lab=MD}
-N 1820 1400 1860 1400 {lab=RUN_B}
-N 1900 1400 1960 1400 {lab=MDF}
-N 1900 1340 1900 1370 {lab=MD}
-N 1900 1430 1900 1460 {lab=MDF}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1400 0 0 {name=MFP
-l=0.13u
-w=24u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 1400 0 0 {name=l1021 sig_type=std_logic lab=RUN_B}
-C {lab_pin.sym} 1960 1400 0 1 {name=l1022 sig_type=std_logic lab=MDF}
-C {lab_pin.sym} 1900 1340 0 1 {name=l1023 sig_type=std_logic lab=MD}
-C {lab_pin.sym} 1900 1460 0 1 {name=l1024 sig_type=std_logic lab=MDF}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -60 80 -60 {}
-L 4 80 -60 80 140 {}
-L 4 -80 140 80 140 {}
-L 4 -80 -60 -80 140 {}
+L 4 80 -60 80 100 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -60 -80 100 {}
 L 4 80 -40 100 -40 {}
 L 4 80 -20 100 -20 {}
 L 4 80 0 100 0 {}
@@ -42,16 +42,10 @@ T {VG} -75 -6 0 0 0.2 0.2 {}
 T {VDD} -75 14 0 0 0.2 0.2 {}
 T {VSS} -75 34 0 0 0.2 0.2 {}
 T {@symname} -80 -90 0 0 0.3 0.3 {}
-T {@name} -80 145 0 0 0.2 0.2 {}
+T {@name} -80 105 0 0 0.2 0.2 {}
 L 4 80 60 100 60 {}
 B 5 97.5 57.5 102.5 62.5 {name=PD dir=in}
 T {PD} 75 54 0 1 0.2 0.2 {}
 L 4 80 80 100 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=PD_B dir=in}
 T {PD_B} 75 74 0 1 0.2 0.2 {}
-L 4 80 100 100 100 {}
-B 5 97.5 97.5 102.5 102.5 {name=RUN dir=in}
-T {RUN} 75 94 0 1 0.2 0.2 {}
-L 4 80 120 100 120 {}
-B 5 97.5 117.5 102.5 122.5 {name=RUN_B dir=in}
-T {RUN_B} 75 114 0 1 0.2 0.2 {}

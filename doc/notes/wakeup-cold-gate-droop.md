@@ -30,3 +30,14 @@ their sources sit at VSS.
 The row stays in `signoff/pending` with these figures. The next step is the one that the
 plan gives for P1: open the gate resistors at their VG end while asleep and until VG has
 settled, so that the gates keep their own charge. That changes the drawn `vga_core`.
+
+## With the gates cut from VG
+
+Since VG is no longer held (`wakeup-held-vg.md`), the pair's gates keep their bias alone on
+the coupling capacitors while asleep and rejoin VG on JOIN. At ff_cold_wcs they still droop
+through the pair's own oxide, 0.29 to 0.54 V/ms over 50 us asleep, and the gain takes 28.75 us
+at code 0 and 55.25 us at code 4 to come within 0.1 dB (wakeup bench with the second
+power-down moved past a longer record, run outside CI; in CI the wake has not settled at
+the end of its 20 us span). The same holds with VOCM at 0 V while asleep. The fix belongs
+to W1 of the review: no field on a held node's oxide while asleep, and a fast settle of
+the gates' common mode.

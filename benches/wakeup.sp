@@ -7,8 +7,11 @@ liavga wakeup: gain and output CM after EN rises from a held power-down, under a
 .param obit0={other-2*floor(other/2)} obit1={floor(other/2)-2*floor(other/4)} obit2={floor(other/4)}
 
 * Start the operating point with gmin stepping. Plain Newton from zero never converges
-* on this circuit, and its 100 failed iterations cost more than the stepping itself.
+* on this circuit, and its 100 failed iterations cost more than the stepping itself. The
+* raised iteration limits let the operating point converge under KLU at slow_cold_high
+* (doc/notes/operating-point-iterations.md).
 .option noopiter
+.option itl1=500 itl2=500
 
 * KLU takes this bench's run at tt from 51 to 15 s, 29 s of it in factoring the matrix
 * under the default solver. The held nodes' droop and the wake times came out the same under

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 SHORT_SLEEP = 3e-6
+VG_TOLERANCE = 5e-3
 DROOP_SLEEP = 20e-6
 MIN_POINTS_PER_PERIOD = 8
 WINDOW_STEP = 0.25
@@ -160,6 +161,19 @@ def window_mean(time, signal, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
+def time_below(time, level, threshold):
+    """Total time that level spends below threshold, with the crossings interpolated."""
+    total = 0.0
+    for i in range(len(time) - 1):
+        a, b = level[i] - threshold, level[i + 1] - threshold
+        span = time[i + 1] - time[i]
+        if a < 0 and b < 0:
+            total += span
+        elif a < 0 or b < 0:
+            total += span * (-min(a, b)) / abs(a - b)
+    return total
+
+
 def run_delay(time, run, threshold, fall, rise, stop, name="RUN"):
     """Time from EN's rise to that of RUN (or another enable), or None where it stayed high
     through the sleep."""
@@ -235,8 +249,10 @@ def measure(path, freq, final_cases, names):
             start = edge + (delays.get("join", delays.get("run")) or 0.0)
             span = (time >= start) & (time <= stop)
             lowest = float(np.min(vg[span]))
+            level = window_mean(time, vg, fall - 1e-6, fall)
             figures.append((f"{stem}_vg_min", lowest))
-            figures.append((f"{stem}_vg_dip_mv", (window_mean(time, vg, fall - 1e-6, fall) - lowest) * 1e3))
+            figures.append((f"{stem}_vg_dip_mv", (level - lowest) * 1e3))
+            figures.append((f"{stem}_vg_low_us", time_below(time[span], vg[span], level - VG_TOLERANCE)))
         for node in HELD:
             if node in record:
                 for key, value in held_steps(time, record[node], fall, edge).items():

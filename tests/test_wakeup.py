@@ -216,6 +216,14 @@ def test_vg_lowest_point_counts_from_join(tmp_path):
         return 0.0 if FALL1 + 40e-9 <= t < RISE1 + 1e-6 or FALL2 + 40e-9 <= t < RISE2 + 1e-6 else 1.0
     figures = run(record(tmp_path / "w.txt", extra={"vg": vg, "join": join}))
     assert figures["first_vg_dip_mv"] == pytest.approx(20.0, abs=0.5)
+    assert figures["first_vg_low_us"] == pytest.approx(0.5e-6, abs=2 * STEP)
+
+
+def test_time_below_interpolates_crossings():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    level = np.array([1.0, -1.0, -1.0, 1.0])
+    assert wakeup.time_below(time, level, 0.0) == pytest.approx(2.0)
+    assert wakeup.time_below(time, -level, 0.0) == pytest.approx(1.0)
 
 
 def test_repeated_case_name_prints_each(tmp_path):

@@ -8,6 +8,12 @@ source stepping each gave up, and ngspice's transient operating point stopped wi
 too small. The same decks converged on the default solver, and hd3 did with a resistor in
 place of the switch.
 
-Fix: the main configuration's [spice] options raise ngspice's iteration limits, itl1 and
-itl2, to 500, after which both decks converged under KLU. Raising itl1 alone, or the number
-of source steps, did not help.
+hd3 converged once the switch was 8 um wide (`gate-switch-well.md`). The wakeup deck raises
+ngspice's iteration limits, itl1 and itl2, to 500, after which the faulted run converged in
+21 s. Raising itl1 alone, or the number of source steps, did not help.
+
+The limits were raised in that deck alone. Raised in the main configuration's [spice]
+options for every deck, they made the operating points at ff_cold_wcs, code 4, which need
+source stepping after both kinds of gmin stepping fail, take 170 to 225 s in the loop and
+AC benches against 35 to 54 s, and one mismatch sample of ac at slow_cold ran for minutes
+(a clean-clone CI run, stopped).

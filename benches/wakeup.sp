@@ -28,13 +28,13 @@ liavga wakeup: gain and output CM after EN rises from a held power-down, under a
 * 2: 50 us asleep with the VOCM pin at 0 V from 10 us in until 1 us before EN rises.
 .param fall1=6u
 .param rise1={sequence == 1 ? 6.01u : 56u}
-.param fall2={sequence == 0 ? 76u : sequence == 1 ? 21u : 1}
-.param rise2={sequence == 0 ? 77u : sequence == 1 ? 21.1u : 1.001}
+.param fall2={sequence == 0 ? 76u : sequence == 1 ? 14u : 1}
+.param rise2={sequence == 0 ? 77u : sequence == 1 ? 14.1u : 1.001}
 .param change={sequence == 0 && code < 2 ? 1 : 0}
 .param fall3={change ? 92u : 2}
 .param rise3={change ? 98u : 2.001}
 .param code_change={change ? 95u : 3}
-.param stop_time={change ? 113u : sequence == 0 ? 93u : sequence == 1 ? 36.1u : 72u}
+.param stop_time={change ? 113u : sequence == 0 ? 93u : sequence == 1 ? 29.1u : 72u}
 .param long_sleep={sequence == 1 ? 0 : 1}
 Vdd vdd 0 {vdd}
 Ven en_source 0 pwl(0 {vdd} {fall1} {vdd} {fall1+2n} 0 {rise1} 0 {rise1+2n} {vdd}

@@ -9,7 +9,9 @@ case that led to the loop that holds MS's drain at VOCM, which changed it again,
 D7 come from a review of that loop's plan. V11 and V17 come from the review of the
 signed-off design with ``vga_core`` drawn, and P1 to P4 from the review of the power-down
 plan. That review's other findings (V12 to V16, V18 to V20) and P5, which belongs to the
-drawn macro, are listed in ``signoff/pending`` until they are built.
+drawn macro, are listed in ``signoff/pending`` until they are built. W2 to W6 come from the
+review of the power-down as built; W1, the held gate bias drooping through the pair's own
+oxide, is listed in ``signoff/pending`` until it is built.
 
 "Now" quotes the schematic sign-off run ``signoff run signoff/liavga.toml`` over the five
 corners of the lock and the two crossings kept as corners (ss_hot_bcs, ff_cold_wcs), unless
@@ -379,16 +381,15 @@ it names another run. The README gives the same rows with the core extracted.
      - VG and the pair's gates were not held. At EN low, RS fell, MS pulled MD and VG
        down through the Miller capacitor, and the gates followed through 1 Mohm.
      - Blocks wakeup
-     - MS's drain and feed open, and ms_ota's tail and output stop, until RUN, about 1 us
-       after EN. MD is clamped to VOCM meanwhile, and the devices that would drain a held
-       node have their sources lifted to VDD while asleep
-       (``doc/notes/held-node-leakage.md``). The gate resistors are not opened at VG.
-     - ``wakeup`` prints VG's and each gate's step at both edges and their droop; row
-       wakeup at both codes and every corner
-     - wakeup 2.5 to 8.25 us at six corners (clean-clone CI run at 0b98af1). At
-       ff_cold_wcs VG droops 0.56 V/ms asleep, the gates wake about 40 mV below it and
-       the gain takes 48.25 us at code 4, so the row stands in ``signoff/pending``
-       (``doc/notes/wakeup-cold-gate-droop.md``).
+     - Superseded by W3 and W4: VG is no longer held. The pair's gates are cut from it by
+       a switch in ms_ota while asleep and rejoin it on JOIN, and the devices that would
+       drain VCTRL and VCX have their sources lifted to VDD while asleep
+       (``doc/notes/held-node-leakage.md``, ``doc/notes/wakeup-held-vg.md``).
+     - ``wakeup`` prints each held node's steps at both edges and droop; row wakeup at both
+       codes and every corner
+     - wakeup 2.5 to 4.75 us at six corners. At ff_cold_wcs the gates droop through the
+       pair's oxide while asleep and the wake has not settled 20 us after EN, so the row
+       stands in ``signoff/pending`` with W1 (clean-clone CI run at 50808e0).
    * - P2
      - With EN low through the supply ramp, the core started only because MD rose with
        the ramp.
@@ -396,8 +397,8 @@ it names another run. The README gives the same rows with the core extracted.
      - A start-up aid in ms_ota kicks MD while VG is low, released by EN.
      - ``startup`` with EN 50 us after the ramp and with EN halfway up it, rows
        startup_enable_late and startup_enable_ramp at every corner
-     - startup_enable_late 24.7 to 76.6 us and startup_enable_ramp 25.4 to 76.3 us
-       (clean-clone CI run at 0b98af1).
+     - startup_enable_late 27.2 to 80.1 us and startup_enable_ramp 26.8 to 79.6 us
+       (clean-clone CI run at 50808e0).
    * - P3
      - A held VCX kept MX sourcing about 45 uA into the tail reference while asleep.
      - Blocks pd_current
@@ -405,8 +406,8 @@ it names another run. The README gives the same rows with the core extracted.
        VBT pulled to VSS, and the servo OTA's tail and mirror opened.
      - ``powerdown``, rows pd_current_tt and pd_current; planted fault
        ``servo_tail_bias_left_on.patch`` must fail pd_current
-     - 0.019 uA at tt and 0.012 to 1.75 uA over the corners; the planted fault is caught
-       (clean-clone CI run at 0b98af1).
+     - 0.018 uA at tt and 0.001 to 1.76 uA over the corners, from the supply ramp and from
+       operation; the planted fault is caught (clean-clone CI run at 50808e0).
    * - P4
      - A code change while asleep drained VCTRL into the newly enabled groups, and
        ``agc_search`` kept stepping while the amplifier slept.
@@ -415,5 +416,62 @@ it names another run. The README gives the same rows with the core extracted.
        input, driven by power-down in ``agc_top``.
      - ``wakeup`` at code 0 moves the code pins to code 4 while asleep and prints
        ``code_change_us``; ``logic`` holds the code through two power-downs
-     - code_change_us 2.5 to 3.75 us at every corner; logic_bench 0 failures (clean-clone
-       CI run at 0b98af1).
+     - code_change_us 3.0 to 4.5 us at every corner; logic_bench 0 failures (clean-clone
+       CI run at 50808e0).
+   * - W2
+     - An EN pulse of 10 ns took the bias away within nanoseconds while RUN, whose delay
+       node takes some 20 ns to empty, kept the loops running; the wake took 11.75 us at
+       tt, code 4.
+     - Blocks wakeup_pulse
+     - The bias lines follow SLEEP, which ``bias_mirror`` makes from PD_B and JOIN, so they
+       go only once RUN and JOIN have fallen, on any pulse.
+     - ``wakeup`` sequence 1, EN low for 10 ns and 100 ns, row wakeup_pulse at both codes
+       and every corner; planted fault ``bias_off_with_en.patch`` must fail wakeup_pulse
+     - wakeup_pulse 0 us after 10 ns, which leaves RUN high, and 2.25 to 4.25 us after
+       100 ns, at both codes and every corner; the planted fault is caught (clean-clone CI
+       run at 50808e0).
+   * - W3
+     - The rejoin of MS's drain at RUN pulled MD and VG from 0.61 to 0.23 V for about 1 us,
+       with the gates following through 1 Mohm.
+     - Blocks wakeup
+     - MS's drain is never switched: the drain loop runs with the bias and rebuilds VG
+       while the gates are cut from it, and the gates rejoin VG on JOIN, after RUN, once
+       the loops have settled (``doc/notes/wakeup-held-vg.md``,
+       ``doc/notes/wakeup-bias-before-run.md``).
+     - ``wakeup`` prints each wake's VG minimum from JOIN's rise, and its dip below VG before
+       the power-down
+     - Over every wake of the run, from JOIN's rise, VG's lowest point is at most 27 mV below
+       its value before the power-down, and VG is more than 5 mV below it for at most 16 ns,
+       the switch's own charge (clean-clone CI run at 50808e0).
+   * - W4
+     - With VOCM at 0 V while asleep, MD's clamp and the Miller capacitor pulled the held VG
+       to 0.05 V, and the wake had not settled 25 us later.
+     - Blocks wakeup_vocm
+     - MD's clamp to VOCM is gone and VG is not held; the held nodes (VCTRL, VCX, the gates)
+       reach no pin.
+     - ``wakeup`` sequence 2, VOCM at 0 V from 10 us into a 50 us power-down until 1 us
+       before EN rises, row wakeup_vocm at both codes and every corner
+     - wakeup_vocm 2.5 to 4.75 us at six corners, the same as wakeup; at ff_cold_wcs it has
+       not settled, for W1's cause, and stands in ``signoff/pending`` (clean-clone CI run
+       at 50808e0).
+   * - W5
+     - A power-down of 1 us had no row and took 9.75 us at slow_cold and 23.75 us at
+       ff_cold_wcs.
+     - Blocks wakeup_short
+     - As W2 and W3.
+     - ``wakeup`` sequence 0, second power-down, row wakeup_short at both codes and every
+       corner
+     - wakeup_short 2.5 to 4.25 us at both codes and every corner (clean-clone CI run at
+       50808e0).
+   * - W6
+     - Power-down figures in the docs that no bench printed: RUN's delay, the retention
+       past 0.1 ms, the gates' offset at the wake, the 0.47 dB error and the model's 2 us
+       wake time constant.
+     - Documentation
+     - ``wakeup`` prints RUN's and JOIN's delays and each held node's steps and droop;
+       the datasheet quotes them from the CI run, and drops the figures that no bench
+       prints. The model's wake time constant is stated as set, not fitted.
+     - ``wakeup``, every run
+     - RUN 0.95 to 2.54 us and JOIN 1.65 to 4.41 us after EN, quoted per corner in the
+       datasheet with the held nodes' steps and drift (clean-clone CI run at 50808e0).
+

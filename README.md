@@ -26,22 +26,22 @@ pair's own transistor term.
         M3 tail (VBT)  gate_drivers (supply VCTRL) ◄── ENB[4:1] ◄── gain_decoder ◄── G[2:0]
                                ▲
        VCTRL ◄── replica_ota ◄── TA, TB (replica units against RREF, centred on RS)
-       VG ◄── ms_ota ◄── MD, VOCM (MS, 4 of M1's 32 fingers, with its drain MD held at VOCM)
+       VG ◄── ms_ota ◄── MD, VOCM (MS, 4 of M1's 32 fingers, with its drain MD held at VOCM); VG ──► GB on JOIN
        VBT ◄── servo_ota ◄── gm_servo (master pair against an rppd step): gm of M1 times R fixed
        IREF 10 uA ──► bias_mirror ──► VBN, VBP, replica and RX branch currents
 ```
 
 | cell | kind | contents |
 |---|---|---|
-| `vga_core` | xschem, typed out by `xschem/make_vga_core.py`; drawn in `layout/vga_core.tcl` | M1/M2, coupling capacitors and gate bias, units in groups T0..T4, replica and RREF with lift resistors, RL, MS, MSN, RX and RG |
-| `vga_sources` | xschem | split tails M3/M4 on VBT, fixed and trim PMOS loads, their bias from the tails, MS's feed (joined to MD on RUN); outputs to VSS in power-down |
+| `vga_core` | xschem, typed out by `xschem/make_vga_core.py`; drawn in `layout/vga_core.tcl` | M1/M2, coupling capacitors and 1 Mohm gate bias to GB, units in groups T0..T4, replica and RREF with lift resistors, RL, MS, MSN, RX and RG |
+| `vga_sources` | xschem | split tails M3/M4 on VBT, fixed and trim PMOS loads, their bias from the tails, MS's feed into MD; outputs to VSS in power-down |
 | `cmfb_amp` | xschem | NMOS pair comparing VCMS with VOCM, diode on the VOCM side driving the trim loads; tail opened and trims off in power-down |
-| `replica_ota` | xschem | five-transistor OTA, TA on the diode side, 20 pF on VCTRL; tail and mirror opened until RUN, so VCTRL is held |
+| `replica_ota` | xschem | five-transistor OTA, TA on the diode side, 20 pF on VCTRL; tail, mirror and output opened until RUN, so VCTRL is held |
 | `gm_servo` | hand-written SPICE (`spice/gm_servo.spice`) | master pair at an eighth of M1 with an rppd step at its gates, comparison current, tail bias VBT; switched top, sinks and MX's source, VBT to VSS in power-down |
-| `ms_ota` | xschem | symmetrical OTA that holds MS's drain MD at VOCM by driving VG, 5.4 pF from VG to MD; until RUN it holds VG, clamps MD to VOCM and opens MS's drain (MDS); the start-up aid raises MD while VG is low |
-| `servo_ota` | xschem | five-transistor OTA of the gm servo, 4 pF on its output VCX (the servo adds 8 pF to VDD); tail and mirror opened until RUN, so VCX is held |
+| `ms_ota` | xschem | symmetrical OTA that holds MS's drain MD at VOCM by driving VG, 5.4 pF from VG to MD, off with the bias; the switch that joins GB to VG on JOIN; the start-up aid raises MD while VG is low |
+| `servo_ota` | xschem | five-transistor OTA of the gm servo, 4 pF on its output VCX (the servo adds 8 pF to VDD); tail, mirror and output opened until RUN, so VCX is held |
 | `gate_drivers` | xschem | inverters supplied from VCTRL, with stacked sinks; GT0's input tied low |
-| `bias_mirror` | xschem | stacked 10 uA reference diode, VBN filter, cascoded PMOS reference, replica and RX branch currents; IREF shunted and VBN, VBP at the rails in power-down; RUN, about 1 us after EN |
+| `bias_mirror` | xschem | stacked 10 uA reference diode, VBN filter, cascoded PMOS reference, replica and RX branch currents; IREF shunted and VBN, VBP at the rails in power-down; the power-down sequence RUN, JOIN and SLEEP |
 | `gain_decoder` | SystemVerilog, mapped by yosys to kit cells | G[2:0] to active-low thermometer ENB[4:1], codes 5 to 7 clamp to 12 dB, held in latches while EN is low; PD and PD_B from EN |
 | `liavga` | hand-written SPICE (`spice/liavga.spice`) | the top level with estimated wire loads on the bias nets |
 | `liavga_va` | Verilog-A (`model/liavga.va`), compiled by OpenVAF | the behavioural model: gain per code, one pole, an input-referred cubic term, outputs at VSS in power-down with a first-order wake |
@@ -63,67 +63,77 @@ the committed sheet equal to a fresh run. The other sheets are sources, edited i
 ## Power-down
 
 With EN low every bias line sits at a rail and no branch conducts. The decoder makes PD and
-PD_B from EN, and `bias_mirror` makes RUN about 1 us after EN rises. PD switches the bias
-lines, the outputs (to VSS), IREF's shunt and the tails. RUN releases the three OTAs and
-MS's drain only after the bias has returned, so they restart with their inputs at the
-operating point. The nodes that carry the trimmed state (VCTRL, VG, the gm servo's VCX and
-the pair's gate bias) are held on their capacitors while asleep, and the devices that would
-drain them have their sources lifted to VDD, so their switches leak from the supply. The code on
-G0 to G2 is held in latches while EN is low and taken when EN rises. A start-up aid in
-`ms_ota` lifts MD while VG is low, so the core starts when EN rises after the supply.
+PD_B from EN, and `bias_mirror` makes three enables from them, so that on any EN pulse the
+loops are held and the pair's gates are cut from VG before the bias goes:
 
-The sleep current, the wake-up per corner and code and the held nodes' droop are in the
-datasheet. The wake-up misses its 10 us at ff_cold_wcs, where the pair's gates come back
-about 40 mV below VG (`doc/notes/wakeup-cold-gate-droop.md`), and stands in
+| enable | after EN rises | order after EN falls | what it does while high |
+|---|---|---|---|
+| RUN | 0.95 to 2.54 us (1.69 us at tt) | first | releases `servo_ota` and `replica_ota`, which hold VCX and VCTRL while it is low |
+| JOIN | 1.65 to 4.41 us (2.94 us at tt) | second | joins GB, the far end of the pair's 1 Mohm gate bias, to VG |
+| SLEEP_B | at once | last, once JOIN has fallen | keeps the bias lines, the outputs, IREF's shunt and the tails on |
+
+The drain loop (`ms_ota` with MS) runs whenever the bias is on, so VG is rebuilt once the
+bias returns, and it is not held while asleep. The nodes that carry the trimmed
+state are VCTRL, the gm servo's VCX and the pair's gates on their coupling capacitors. The
+devices that would drain VCTRL and VCX have their sources lifted to VDD while asleep, so
+their switches leak from the supply, and nothing joined to a pin reaches a held node. The
+code on G0 to G2 is held in latches while EN is low and taken when EN rises. A start-up aid
+in `ms_ota` lifts MD while VG is low, so the core starts when EN rises after the supply.
+
+The sleep current, each wake-up case per corner and code, the enables' delays and the held
+nodes' steps are in the datasheet. After 50 us asleep the wake-up misses its 10 us at
+ff_cold_wcs, where the pair's gates droop through their own oxide while asleep
+(`doc/notes/wakeup-cold-gate-droop.md`), with and without VOCM, and both rows stand in
 `signoff/pending`.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone at commit 0b98af1 (2026-12-26), whose
-`signoff run signoff/liavga.toml` covers the five corners of the lock and the two crossings
-kept as corners (ss_hot_bcs, ff_cold_wcs) and ended in SIGNOFF OPEN, with the wakeup row
-alone open. `vga_core` is extracted from its drawn layout (capacitance only) and the other
-cells come from their schematics. Each figure is the range over the corners (and samples,
-where the row has them). The datasheet (`doc/datasheet.md`) gives every row with its worst
-corner, and earlier runs on the schematic alone are quoted in `doc/design_review.rst` and
-`doc/crossings.md`. That `.ci/run` took 18 minutes 47 seconds (1127 s) on 8 cores, with the
-two configurations signed off side by side. Two later clean-clone runs, with the same
-simulations and only documents changed, took 1132 s at 9115c1f and 1363 s (22 minutes 43
-seconds) at 9e4c413, so CI does not yet hold its 20 minutes on every run
+Every figure below comes from `.ci/run` on a clean clone at commit 50808e0 (2026-12-26),
+whose `signoff run signoff/liavga.toml` covers the five corners of the lock and the two
+crossings kept as corners (ss_hot_bcs, ff_cold_wcs) and ended in SIGNOFF OPEN, with the
+wakeup and wakeup_vocm rows open at ff_cold_wcs alone. `vga_core` is extracted from its drawn
+layout (capacitance only) and the other cells come from their schematics. Each figure is the
+range over the corners (and samples, where the row has them). The datasheet
+(`doc/datasheet.md`) gives every row with its worst corner, and earlier runs on the schematic
+alone are quoted in `doc/design_review.rst` and `doc/crossings.md`. That `.ci/run` took
+17 minutes 21 seconds (1041 s) on 8 cores, with the two configurations signed off side by side
 (`doc/notes/ci-time.md`).
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
 | function_tt, function | 5 codes | 5 at every corner | extracted | met |
-| startup | 100 us | 24.9 to 75.7 us | extracted | met |
+| startup | 100 us | 26.6 to 79.3 us | extracted | met |
 | gain_0db | -1 to 1 dB | -0.28 to 0.27 dB | extracted | met |
 | gain_3db | 2 to 4 dB | 2.72 to 3.37 dB | extracted | met |
 | gain_6db | 5 to 7 dB | 5.54 to 6.40 dB | extracted | met |
 | gain_9db | 8 to 10 dB | 8.45 to 9.58 dB | extracted | met |
-| gain_12db | 11 to 13 dB | 11.21 to 12.69 dB | extracted | met |
+| gain_12db | 11 to 13 dB | 11.22 to 12.69 dB | extracted | met |
 | step_0_3 .. step_9_12 | 2.6 to 3.4 dB | 2.78 to 3.23 dB | extracted | met |
 | bandwidth_12db | 20 MHz | 26.4 MHz or more | extracted | met |
 | hd3_0db | -40 dBc | -58.9 dBc or less | extracted | met |
 | hd3_12db | -40 dBc | -57.9 dBc or less | extracted | met |
-| pm_cmfb | 50 deg | 55.9 deg or more | extracted | met |
+| pm_cmfb | 50 deg | 55.7 deg or more | extracted | met |
 | pm_replica | 50 deg | 58.0 deg or more | extracted | met |
-| pm_servo (own row) | 50 deg | 55.8 deg or more | extracted | met |
-| pm_drain (own row) | 50 deg | 61.6 deg or more | extracted | met |
-| replica_midpoint (own row) | -5 to 5 mV | -4.19 to 2.45 mV | extracted | met |
-| replica_rs (own row) | -3 to 3 mV | -0.43 to 1.49 mV | extracted | met |
-| offset_sigma | 3 mV | 0.53 mV (30 samples, tt) | extracted | met |
+| pm_servo (own row) | 50 deg | 56.2 deg or more | extracted | met |
+| pm_drain (own row) | 50 deg | 62.5 deg or more | extracted | met |
+| replica_midpoint (own row) | -5 to 5 mV | -4.18 to 2.38 mV | extracted | met |
+| replica_rs (own row) | -3 to 3 mV | -0.36 to 1.52 mV | extracted | met |
+| offset_sigma | 3 mV | 0.74 mV (30 samples, tt) | extracted | met |
 | power | 1.2 mW | 0.81 mW (tt) | extracted | met |
-| gain_0db_mismatch (own row) | -1 to 1 dB | -0.54 to 0.50 dB (60 samples) | extracted | met |
-| gain_12db_mismatch (own row) | 11 to 13 dB | 11.60 to 12.56 dB (60 samples) | extracted | met |
-| replica_split_mismatch (own row) | -2 to 2 % | -1.87 to 1.34 % (60 samples) | extracted | met |
-| pd_current_tt (own row) | 0.1 uA | 0.019 uA (tt) | extracted | met |
-| pd_current (own row) | 2 uA | 0.012 to 1.75 uA | extracted | met |
-| wakeup (own row) | 10 us | 2.5 to 8.25 us, and 20.75 and 48.25 us at ff_cold_wcs | extracted | unmet, in `signoff/pending` |
-| startup_enable_late (own row) | 100 us | 24.7 to 76.6 us | extracted | met |
-| startup_enable_ramp (own row) | 100 us | 25.4 to 76.3 us | extracted | met |
+| gain_0db_mismatch (own row) | -1 to 1 dB | -0.42 to 0.50 dB (60 samples) | extracted | met |
+| gain_12db_mismatch (own row) | 11 to 13 dB | 11.65 to 12.53 dB (60 samples) | extracted | met |
+| replica_split_mismatch (own row) | -2 to 2 % | -1.94 to 1.40 % (60 samples) | extracted | met |
+| pd_current_tt (own row) | 0.1 uA | 0.018 uA (tt) | extracted | met |
+| pd_current (own row) | 2 uA | 0.001 to 1.76 uA | extracted | met |
+| wakeup (own row) | 10 us | 2.5 to 4.75 us, not settled at ff_cold_wcs | extracted | unmet, in `signoff/pending` |
+| wakeup_short (own row) | 10 us | 2.5 to 4.25 us | extracted | met |
+| wakeup_pulse (own row) | 10 us | 0 to 4.25 us | extracted | met |
+| wakeup_vocm (own row) | 10 us | 2.5 to 4.75 us, not settled at ff_cold_wcs | extracted | unmet, in `signoff/pending` |
+| startup_enable_late (own row) | 100 us | 27.2 to 80.1 us | extracted | met |
+| startup_enable_ramp (own row) | 100 us | 26.8 to 79.6 us | extracted | met |
 | magic_drc | 0 | 0 | layout | met |
 | noise_12db (stretch) | 15 nV/rtHz | 10.8 to 14.2 nV/rtHz | extracted | met |
-| psrr_12db (stretch) | 40 dB | 48.8 dB or more (30 samples, tt) | extracted | met |
+| psrr_12db (stretch) | 40 dB | 49.0 dB or more (30 samples, tt) | extracted | met |
 | model_gain | 0.3 dB | 0.068 dB (`doc/model.md`) | model against extracted | met |
 | logic_bench, logic_reset | 0 | 0 and 0 (`doc/agc_search.md`) | logic | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.222 ns, 0.065 ns (`doc/flow.md`) | flow | met |
@@ -181,8 +191,11 @@ script of its own for them.
 - MS takes its current from a copy of an eighth of a load in `vga_sources` and returns it
   through MSN, a copy of an eighth of a tail, so RX carries only the fixed RX branch current.
 - MS is not a diode. `ms_ota` holds its drain at VOCM and sets VG, so MS works at M1's drain
-  voltage as well as its current density, and RS stays within 1.5 mV of V_S at the seven
-  corners (replica_rs, -0.43 to 1.49 mV in the clean-clone CI run at 0b98af1;
+  voltage as well as its current density, and RS stays within 1.6 mV of V_S at the seven
+  corners (replica_rs, -0.36 to 1.52 mV in the clean-clone CI run at 50808e0;
   `doc/notes/ms-drain-voltage.md`, `doc/design_review.rst` D1).
+- VG is not held across power-down. Each way of holding it that kept the VOCM pin off it
+  left VG kicked at an edge of EN, so the drain loop runs with the bias and the pair's gates
+  are cut from VG while asleep instead (`doc/notes/wakeup-held-vg.md`).
 - The replica branches run at 15 uA for a 0.35 V replica drop (two units, two reference
   strings), so the replica OTA's systematic offset is a smaller part of R_U (V3).

@@ -54,9 +54,9 @@ wcs). Two more crossings were run once outside CI (`doc/crossings.md`).
 
 ## Performance
 
-Every figure comes from `.ci/run` on a clean clone at commit 0b98af1 (2026-12-26), whose
-`signoff run signoff/liavga.toml` ended in SIGNOFF OPEN with the wakeup row alone open (see
-Power-down). Source "extracted" means `vga_core` extracted from its drawn layout
+Every figure comes from `.ci/run` on a clean clone at commit 50808e0 (2026-12-26), whose
+`signoff run signoff/liavga.toml` ended in SIGNOFF OPEN with the wakeup and wakeup_vocm rows
+open at ff_cold_wcs (see Power-down). Source "extracted" means `vga_core` extracted from its drawn layout
 (capacitance only) with the other blocks from their schematics. "Model" is the Verilog-A
 model against those transistors, "logic" an Icarus or d_cosim run, "flow" the stock OpenROAD
 flow on the logic.
@@ -64,12 +64,12 @@ flow on the logic.
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | function | 5 codes | 5 | every corner | extracted |
-| startup | 100 us | 75.7 us | ff_cold_wcs | extracted |
+| startup | 100 us | 79.3 us | ff_cold_wcs | extracted |
 | gain_0db | -1 to 1 dB | -0.28 dB | ss_hot_bcs | extracted |
 | gain_3db | 2 to 4 dB | 3.37 dB | ff_cold_wcs | extracted |
 | gain_6db | 5 to 7 dB | 5.54 dB | ss_hot_bcs | extracted |
 | gain_9db | 8 to 10 dB | 9.58 dB | ff_cold_wcs | extracted |
-| gain_12db | 11 to 13 dB | 11.21 dB | ss_hot_bcs | extracted |
+| gain_12db | 11 to 13 dB | 11.22 dB | ss_hot_bcs | extracted |
 | step_0_3 | 2.6 to 3.4 dB | 3.23 dB | slow_cold | extracted |
 | step_3_6 | 2.6 to 3.4 dB | 2.81 dB | fast_hot | extracted |
 | step_6_9 | 2.6 to 3.4 dB | 3.19 dB | ff_cold_wcs | extracted |
@@ -77,9 +77,9 @@ flow on the logic.
 | bandwidth_12db | 20 MHz | 26.4 MHz | slow_cold | extracted |
 | hd3_0db | -40 dBc | -58.9 dBc | fast_hot | extracted |
 | hd3_12db | -40 dBc | -57.9 dBc | fast_hot_low | extracted |
-| pm_cmfb | 50 deg | 55.9 deg | ff_cold_wcs, code 0 | extracted |
+| pm_cmfb | 50 deg | 55.7 deg | ff_cold_wcs, code 0 | extracted |
 | pm_replica | 50 deg | 58.0 deg | ff_cold_wcs, code 0 | extracted |
-| offset_sigma | 3 mV | 0.53 mV | tt, 30 samples | extracted |
+| offset_sigma | 3 mV | 0.74 mV | tt, 30 samples | extracted |
 | power | 1.2 mW | 0.81 mW | tt | extracted |
 | magic_drc | 0 | 0 | the drawn core | layout |
 | model_gain | 0.3 dB | 0.068 dB | fast_hot_low | model against extracted |
@@ -89,77 +89,129 @@ flow on the logic.
 | flow_slack_slow | 0 ns | 0.222 ns | slow Liberty | flow |
 | flow_slack_fast | 0 ns | 0.065 ns | fast Liberty | flow |
 | noise_12db (stretch) | 15 nV/rtHz | 14.2 nV/rtHz | fast_hot_low | extracted |
-| psrr_12db (stretch) | 40 dB | 48.8 dB | tt, 30 samples | extracted |
+| psrr_12db (stretch) | 40 dB | 49.0 dB | tt, 30 samples | extracted |
 
 The project's own rows hold the loops, the replica's centring, the mismatch beyond the
 specification and the power-down, all extracted in the same run.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| pm_servo | 50 deg | 55.8 deg | ff_cold_wcs, code 4 |
-| pm_drain | 50 deg | 61.6 deg | ff_cold_wcs, code 4 |
-| replica_midpoint | -5 to 5 mV | -4.19 mV | ff_cold_wcs, code 0 |
-| replica_rs | -3 to 3 mV | 1.49 mV | fast_hot_low, code 0 |
-| gain_0db_mismatch | -1 to 1 dB | -0.54 dB | slow_cold, 60 samples at slow_cold and fast_hot |
-| gain_12db_mismatch | 11 to 13 dB | 11.60 dB | fast_hot, 60 samples |
-| replica_split_mismatch | -2 to 2 % | -1.87 % | fast_hot, 60 samples |
-| pd_current_tt | 0.1 uA | 0.019 uA | tt |
-| pd_current | 2 uA | 1.75 uA | fast_hot |
-| wakeup | 10 us | 48.25 us, open | ff_cold_wcs, code 4 |
-| startup_enable_late | 100 us | 76.6 us | ff_cold_wcs |
-| startup_enable_ramp | 100 us | 76.3 us | ff_cold_wcs |
+| pm_servo | 50 deg | 56.2 deg | ff_cold_wcs, code 4 |
+| pm_drain | 50 deg | 62.5 deg | ff_cold_wcs, code 4 |
+| replica_midpoint | -5 to 5 mV | -4.18 mV | ff_cold_wcs, code 0 |
+| replica_rs | -3 to 3 mV | 1.52 mV | fast_hot_low, code 0 |
+| gain_0db_mismatch | -1 to 1 dB | 0.50 dB | fast_hot, 60 samples at slow_cold and fast_hot |
+| gain_12db_mismatch | 11 to 13 dB | 12.53 dB | slow_cold, 60 samples |
+| replica_split_mismatch | -2 to 2 % | -1.94 % | fast_hot, 60 samples |
+| pd_current_tt | 0.1 uA | 0.018 uA | tt, from the supply ramp |
+| pd_current | 2 uA | 1.76 uA | fast_hot, from operation |
+| wakeup | 10 us | not settled, open | ff_cold_wcs, both codes |
+| wakeup_short | 10 us | 4.25 us | slow_cold, both codes |
+| wakeup_pulse | 10 us | 4.25 us | slow_cold, 100 ns, both codes |
+| wakeup_vocm | 10 us | not settled, open | ff_cold_wcs, both codes |
+| startup_enable_late | 100 us | 80.1 us | ff_cold_wcs |
+| startup_enable_ramp | 100 us | 79.6 us | ff_cold_wcs |
 
 ## Power-down
 
 EN low puts liavga to sleep. The outputs go to VSS, IREF is shunted to VSS, and every bias
-line sits at a rail. VCTRL, VG, the gm servo's VCX and the pair's gate bias are held on their
-capacitors, so a wake-up restores the trimmed state instead of starting over. The gain code
-is latched while EN is low and taken when EN rises. The bias returns first, and about 1 us
-after EN rises the loops are released.
+line sits at a rail. VCTRL, the gm servo's VCX and the pair's gates are held on their
+capacitors, so a wake-up restores the trimmed state instead of starting over. VG is not held:
+the drain loop rebuilds it as soon as the bias returns. The gain code is latched while EN is
+low and taken when EN rises.
 
-Sleep, from the powerdown bench (EN low from the supply ramp, mean supply current over
-20 to 40 us, a 1 MHz tone at the input) in the clean-clone CI run at 0b98af1:
+The sequence is made in `bias_mirror`. When EN rises, the bias returns at once, RUN releases
+the servo and replica OTAs once the bias has settled, and JOIN joins the pair's gate bias to
+VG once those loops have settled again. When EN falls, RUN and JOIN drop before SLEEP takes
+the bias away, so the loops are held and the gates are cut from VG during any EN pulse that
+reaches the bias. The delays from EN's rising edge, from the wakeup bench (code 4, 50 us
+asleep) in the clean-clone CI run at 50808e0:
 
-| corner | supply current | IREF pin | outputs |
-|---|---|---|---|
-| tt | 0.019 uA | 3.3 mV | 1 uV |
-| slow_cold | 0.015 uA | 3.9 mV | 0.6 uV |
-| fast_hot | 1.75 uA | 3.6 mV | 0.13 mV |
-| slow_cold_high | 0.018 uA | 2.7 mV | under 0.1 uV |
-| fast_hot_low | 1.57 uA | 4.5 mV | 0.14 mV |
-| ss_hot_bcs | 0.27 uA | 5.0 mV | 0.07 mV |
-| ff_cold_wcs | 0.012 uA | 2.6 mV | 1 uV |
+| corner | RUN | JOIN |
+|---|---|---|
+| tt | 1.69 us | 2.94 us |
+| slow_cold | 2.54 us | 4.41 us |
+| fast_hot | 0.95 us | 1.65 us |
+| slow_cold_high | 2.51 us | 4.35 us |
+| fast_hot_low | 1.00 us | 1.73 us |
+| ss_hot_bcs | 1.05 us | 1.83 us |
+| ff_cold_wcs | 2.48 us | 4.32 us |
 
-The limits are 0.1 uA at tt and 2 uA at every corner. At 125 C the current is leakage of
-the switches, which the held nodes' sources draw from VDD.
+Sleep, from the powerdown bench in the same run: the mean supply current 15 to 35 us after
+EN fell from operation, with the held nodes at their working values, or 17 to 37 us after a
+supply ramp with EN held low, with a 1 MHz tone at the input.
 
-Wake-up, from the wakeup bench in the same run: the time from EN's rising edge until the 1 MHz gain stays
-within 0.1 dB of its value before the power-down and the output common mode within 5 mV,
-after 50 us asleep. A second power-down follows in the same run. At code 4 it lasts 1 us,
-and the figure is the recovery. At code 0 it lasts 6 us with the code pins moved to code 4
-while asleep, and the figure is the settling at code 4, judged against the end of the
-record.
-
-| corner | code 0 | code 4 | 1 us asleep, code 4 | code 0 to 4 while asleep |
+| corner | from operation | from the supply ramp | IREF pin | outputs |
 |---|---|---|---|---|
-| tt | 8.25 us | 7.0 us | 3.0 us | 3.0 us |
-| slow_cold | 3.75 us | 3.75 us | 9.75 us | 3.75 us |
-| fast_hot | 2.5 us | 2.5 us | 2.5 us | 2.5 us |
-| slow_cold_high | 3.75 us | 3.75 us | 3.5 us | 3.5 us |
-| fast_hot_low | 2.5 us | 2.5 us | 2.5 us | 2.5 us |
+| tt | 0.017 uA | 0.018 uA | 3.3 mV | 1.1 uV |
+| slow_cold | 0.015 uA | 0.017 uA | 3.9 mV | 0.5 uV |
+| fast_hot | 1.765 uA | 1.762 uA | 3.6 mV | 0.13 mV |
+| slow_cold_high | 0.001 uA | 0.021 uA | 2.7 mV | 0.5 uV |
+| fast_hot_low | 1.580 uA | 1.574 uA | 4.5 mV | 0.15 mV |
+| ss_hot_bcs | 0.280 uA | 0.271 uA | 5.0 mV | 0.07 mV |
+| ff_cold_wcs | 0.029 uA | 0.012 uA | 2.6 mV | 1.0 uV |
+
+The limits are 0.1 uA at tt and 2 uA at every corner. At 125 C the current is leakage of the
+switches, part of it drawn from VDD by the lifted sources of the devices that would drain a
+held node.
+
+Wake-up, from the wakeup bench in the same run: the time from EN's rising edge until the 1 MHz
+gain stays within 0.1 dB of its value before that power-down and the output common mode
+within 5 mV. Each corner and code runs three sequences. The first sleeps 50 us, then 1 us,
+and at code 0 then 6 us with the code pins moved to code 4 while asleep, which is judged
+against the end of the record. The second holds EN low for 10 ns and then for 100 ns. The
+third sleeps 50 us with the VOCM pin at 0 V from 10 us into the sleep until 1 us before EN
+rises.
+
+| corner | 50 us, code 0 | 50 us, code 4 | VOCM at 0 V, code 0 | VOCM at 0 V, code 4 |
+|---|---|---|---|---|
+| tt | 3.00 us | 3.00 us | 3.00 us | 3.00 us |
+| slow_cold | 4.00 us | 4.00 us | 4.00 us | 4.00 us |
+| fast_hot | 4.25 us | 2.50 us | 4.75 us | 2.50 us |
+| slow_cold_high | 4.50 us | 4.00 us | 4.50 us | 4.00 us |
+| fast_hot_low | 4.75 us | 2.50 us | 4.75 us | 2.50 us |
 | ss_hot_bcs | 2.75 us | 2.75 us | 2.75 us | 2.75 us |
-| ff_cold_wcs | 20.75 us | 48.25 us | 23.75 us | 3.25 us |
+| ff_cold_wcs | not settled | not settled | not settled | not settled |
 
-The limit is 10 us. At ff_cold_wcs the pair's gates wake about 40 mV below VG, and the gain
-reads up to 0.47 dB high until they have caught up through their 1 Mohm bias
-(`notes/wakeup-cold-gate-droop.md`). This row is open.
+| corner | 1 us, code 0 | 1 us, code 4 | 10 ns, code 0 | 10 ns, code 4 | 100 ns, code 0 | 100 ns, code 4 | code 0 to 4 while asleep |
+|---|---|---|---|---|---|---|---|
+| tt | 3.50 us | 3.50 us | 0.00 us | 0.00 us | 3.50 us | 3.25 us | 3.25 us |
+| slow_cold | 4.25 us | 4.25 us | 0.00 us | 0.00 us | 4.25 us | 4.25 us | 4.25 us |
+| fast_hot | 2.50 us | 2.50 us | 0.00 us | 0.00 us | 2.50 us | 2.50 us | 3.00 us |
+| slow_cold_high | 4.25 us | 4.25 us | 0.00 us | 0.00 us | 4.25 us | 4.25 us | 4.00 us |
+| fast_hot_low | 2.75 us | 2.75 us | 0.00 us | 0.00 us | 2.25 us | 2.25 us | 3.00 us |
+| ss_hot_bcs | 3.00 us | 3.00 us | 0.00 us | 0.00 us | 2.75 us | 0.00 us | 3.50 us |
+| ff_cold_wcs | 4.00 us | 4.00 us | 0.00 us | 0.00 us | 4.00 us | 3.75 us | 4.50 us |
 
-The held nodes drift while asleep. At fast_hot, code 4, the same run read VCTRL falling at
-0.79 V/ms, VCX rising at 0.54 V/ms, VG falling at 0.06 V/ms and each gate within 0.03 V/ms
-of VG. The wake-up figures above hold for 50 us asleep, over which VCTRL drifts about
-40 mV at fast_hot. Longer power-downs were not run. Past about 0.1 ms asleep at 125 C,
-where VCTRL has drifted 0.1 V (VCX after about 0.2 ms), a wake-up should be budgeted as a
-start-up, 100 us by the row startup_enable_late, which holds EN rising after the supply.
+The limit is 10 us for every case. An EN pulse of 10 ns leaves RUN high, so nothing sleeps and
+the wake reads 0 us. At ff_cold_wcs the pair's gates droop through their own oxide while
+asleep and reach VG again only through 1 Mohm, and after 50 us asleep the gain has not
+settled 20 us after EN, the end of the bench's span, with or without VOCM. A run outside CI
+with a longer record read 28.75 us at code 0 and 55.25 us at code 4 (54.75 us with VOCM at
+0 V). Both rows are open (`notes/wakeup-cold-gate-droop.md`).
+
+When JOIN closes, the switch's own channel charge pulls VG down briefly. Over every wake of
+the run, from JOIN's rise, VG's lowest point is at most 27 mV below its value before the
+power-down, and VG spends at most 16 ns more than 5 mV below it.
+
+The held nodes' steps at both edges of the 50 us power-down and their drift while asleep, at
+code 4 in the same run. GN drifts some 45 mV/ms less than GP at every corner.
+
+| corner | VCTRL fall | VCTRL rise | VCTRL drift | VCX fall | VCX rise | VCX drift | GP fall | GP rise | GP drift |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -17.0 mV | +7.2 mV | -121 mV/ms | -43.0 mV | +43.9 mV | -8 mV/ms | -43.6 mV | +43.1 mV | -141 mV/ms |
+| slow_cold | -16.4 mV | +14.0 mV | -28 mV/ms | -30.4 mV | +31.7 mV | -4 mV/ms | -43.1 mV | +43.2 mV | -61 mV/ms |
+| fast_hot | -19.5 mV | +33.4 mV | -837 mV/ms | -65.9 mV | +50.0 mV | +330 mV/ms | -45.3 mV | +45.4 mV | -365 mV/ms |
+| slow_cold_high | -16.7 mV | +13.8 mV | -29 mV/ms | -30.7 mV | +31.4 mV | -5 mV/ms | -44.0 mV | +44.1 mV | -63 mV/ms |
+| fast_hot_low | -19.1 mV | +33.0 mV | -807 mV/ms | -65.2 mV | +48.2 mV | +352 mV/ms | -44.6 mV | +44.4 mV | -353 mV/ms |
+| ss_hot_bcs | -16.4 mV | +6.2 mV | -77 mV/ms | -64.4 mV | +63.0 mV | +30 mV/ms | -41.9 mV | +42.2 mV | -83 mV/ms |
+| ff_cold_wcs | -18.3 mV | +12.5 mV | -395 mV/ms | -31.1 mV | +33.2 mV | -35 mV/ms | -47.1 mV | +42.3 mV | -536 mV/ms |
+
+Each step is the node's mean from 1 to 2 us after the fall, or from 2 to 3 us after the
+rise, against its mean over the 1 us before that edge, and the drift runs from 10 us into the
+power-down to its end. The gates step down and back as the pair's channel empties and
+refills under them. Power-downs longer than 50 us were not run, and the wake-up after them
+is not characterised here.
 
 ## Curves
 
@@ -179,10 +231,9 @@ model's compression and two-tone records are in `doc/model.md`.
   violations and every rule of the platform's KLayout deck except its 15 density and fill
   coverage rules, which hold for a filled chip and which the 110 um logic block alone cannot
   meet (`doc/flow.md`).
-- The replica OTA's static error reaches -1.53 % of the replica drop at fast_hot, code 0, just
-  over the 1.5 % that the design review aimed for. It is worth less than 0.1 dB of gain
-  (`doc/notes/replica-split-floor.md`).
-- The wake-up takes 48.25 us at ff_cold_wcs, code 4, and 20.75 us at code 0, against 10 us.
-  Every other corner wakes within 8.25 us (Power-down above).
+- After 50 us asleep the wake-up at ff_cold_wcs has not settled at the end of the bench's
+  20 us span (28.75 us at code 0 and 55.25 us at code 4 in a run outside CI), against 10 us.
+  Every other corner and every shorter power-down wakes within 4.75 us (Power-down above).
 - The Verilog-A model has no supply current, noise, offset or clipping, and its cubic term holds
-  only near 0.4 Vppd. Its wake-up is first order with a 2 us time constant.
+  only near 0.4 Vppd. Its wake-up is first order with a time constant of 2 us that is set in
+  the model, not fitted to the wakeup bench.

@@ -31,12 +31,12 @@ read all the time, so the code on the pins when EN rises is the one that the mod
 with, as the decoder takes it then; the amplifier's gain, not only its level, settles through
 its loops on a wake, and the model does not show that.
 
-`wake_us` defaults to 2 us. A first-order return comes within 0.1 dB after 4.5 time
-constants, 9 us, against 7 to 8.25 us that the wakeup bench reads on the transistors at tt
-and 2.5 to 3.75 us at the other corners but one. The model has no slow tail like the one at
-ff_cold_wcs (48.25 us at code 4, `doc/datasheet.md`). The EN behaviour is not compared
-against the transistors by any row: no bench fits `wake_us`, and the `model` bench holds EN
-high in both decks.
+`wake_us` defaults to 2 us, a set value. A first-order return comes within 0.1 dB after
+4.5 time constants, 9 us, against 2.5 to 4.75 us that the wakeup bench reads on the
+transistors after 50 us asleep at six corners (`doc/datasheet.md`). The model has no slow
+tail like the one at ff_cold_wcs, and none of the transistors' sequence (the gain returns
+only once RUN and JOIN have risen). The EN behaviour is not compared against the transistors
+by any row: no bench fits `wake_us`, and the `model` bench holds EN high in both decks.
 
 | parameter | default | meaning |
 |---|---|---|

@@ -134,3 +134,25 @@ limit on a slow run. In that later run
 the largest shares were `wakeup` (2160 s over 14 runs, on the default solver), `ac`
 (1092 s over 67), `function` (907 s over 7), `replica` (845 s over 95), `startup` (818 s
 over 21) and `model` (731 s over 7), 8797 s in all.
+
+## Times with the power-down sequence
+
+The wake cases grew from two sequences of 14 runs to three of 42 (50 us, 1 us and the code
+change; the EN pulses; VOCM at 0 V), and a planted fault reruns the pulse sequence. Run on the
+default solver, the 42 runs took 3757 s of the main configuration's simulations in a local
+`signoff run`, whose simulations took 1018 s on 8 cores, and the fault's 14 runs took some
+17 minutes, because signoff runs each fault's runs one after another on one core (faults
+side by side). About 60 % of a wakeup run went to factoring the matrix (29 of 51 s at tt).
+
+- `wakeup` uses KLU. The held nodes' droop and the wake times agree with the default solver
+  (`benches/wakeup.sp`), and its 42 runs took 1120 s in the clean-clone run at 09f1d1c.
+- Raising ngspice's iteration limits for every deck made the operating points at
+  ff_cold_wcs take 170 to 225 s in the loop benches, and that CI run was stopped; they are
+  raised in the wakeup deck alone (`operating-point-iterations.md`).
+- The clean-clone run at 09f1d1c took 1117 s: 713 s in the main configuration's
+  simulations and 370 s in its planted faults, of which the pulse fault was the longest. The
+  second EN pulse now comes 7 us earlier, which shortens the pulse runs and that fault by
+  about a fifth.
+
+The clean-clone run at 50808e0, which the README quotes, took 1041 s: 670 s in the main
+configuration's simulations and 343 s in its planted faults.

@@ -64,11 +64,11 @@ Bsourcep sp 0 V = vicm + 0.025 * V(gate) * sin(2 * pi * 1e6 * time)
 Bsourcen sn 0 V = vicm - 0.025 * V(gate) * sin(2 * pi * 1e6 * time)
 
 * TIME STEP
-* Pulse corners are breakpoints, for 20 ns steps over each edge of EN, the rises of RUN
-* and JOIN up to 3.8 us after EN's, and the code change, and 5 ns steps over the code
-* change itself, where longer steps into the edge stall the solver (timestep too small at
-* the decoder's latches). Elsewhere the solver takes its
-* own steps, and measure/wakeup.py fits the points that it took.
+* Pulse corners are breakpoints, for 20 ns steps over each edge of EN, the rise of RUN up
+* to 3.8 us after EN's and the code change, and 5 ns steps over the code change itself,
+* where longer steps into the edge stall the solver (timestep too small at the decoder's
+* latches). Elsewhere the solver takes its own steps, and measure/wakeup.py fits the points
+* that it took.
 Vstep0 step0 0 pulse(0 1 {fall1-0.2u} 20n 20n 20n 80n 10)
 Vstep1 step1 0 pulse(0 1 {rise1-0.2u} 20n 20n 20n 80n 40)
 Vstep2 step2 0 pulse(0 1 {fall2-0.2u} 20n 20n 20n 80n 10)

@@ -240,10 +240,10 @@ def measure(path, freq, final_cases, names):
 
         stem = name[:-len("_us")]
         delays = {}
-        for enable in ("run", "join"):
-            if enable in record:
-                delays[enable] = run_delay(time, record[enable], threshold, fall, edge, stop, enable.upper())
-                figures.append((f"{stem}_{enable}_delay_us", delays[enable]))
+        for line in ("run", "join"):
+            if line in record:
+                delays[line] = run_delay(time, record[line], threshold, fall, edge, stop, line.upper())
+                figures.append((f"{stem}_{line}_delay_us", delays[line]))
         if "vg" in record:
             vg = record["vg"]
             start = edge + (delays.get("join", delays.get("run")) or 0.0)

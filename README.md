@@ -96,7 +96,8 @@ layout (capacitance only) and the other cells come from their schematics. Each f
 range over the corners (and samples, where the row has them). The datasheet
 (`doc/datasheet.md`) gives every row with its worst corner, and earlier runs on the schematic
 alone are quoted in `doc/design_review.rst` and `doc/crossings.md`. That `.ci/run` took
-17 minutes 21 seconds (1041 s) on 8 cores, with the two configurations signed off side by side
+17 minutes 21 seconds (1041 s) on 8 cores, with the two configurations signed off side by
+side, and a later clean-clone run of the same simulations at bf85564 took 1150 s
 (`doc/notes/ci-time.md`).
 
 | row | limit | figure | source | status |

@@ -155,4 +155,7 @@ side by side). About 60 % of a wakeup run went to factoring the matrix (29 of 51
   about a fifth.
 
 The clean-clone run at 50808e0, which the README quotes, took 1041 s: 670 s in the main
-configuration's simulations and 343 s in its planted faults.
+configuration's simulations and 343 s in its planted faults. A clean-clone run at bf85564,
+whose simulations and figures are the same, took 1150 s (704 s and 409 s), so CI holds its
+20 minutes with a margin of about a tenth, and the pulse fault's runs, one after another,
+are the longest part of the faults.

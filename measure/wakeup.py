@@ -100,18 +100,14 @@ def tone(time, signal, start, freq):
 
     # The solver's own points are fitted, each weighted by the time it stands for, because
     # interpolating between points some 100 ns apart would read the amplitude percents low.
-    # Points interpolated at the window's ends serve the mean only.
     points = np.concatenate([[start], time[inside], [stop]])
-    values = np.concatenate([[np.interp(start, time, signal)], signal[inside],
-                             [np.interp(stop, time, signal)]])
     spans = np.diff(points)
     weights = np.sqrt((spans[:-1] + spans[1:]) / 2)
     phase = 2 * math.pi * freq * (points[1:-1] - start)
     basis = np.column_stack([np.ones_like(phase), points[1:-1] - start - period / 2,
                              np.sin(phase), np.cos(phase)])
-    coefficients, *_ = np.linalg.lstsq(basis * weights[:, None], values[1:-1] * weights, rcond=None)
-    mean = float(np.sum((values[1:] + values[:-1]) * spans) / 2 / period)
-    return math.hypot(coefficients[2], coefficients[3]), mean
+    coefficients, *_ = np.linalg.lstsq(basis * weights[:, None], signal[inside] * weights, rcond=None)
+    return math.hypot(coefficients[2], coefficients[3]), window_mean(time, signal, start, stop)
 
 
 def settle_time(time, vout, vcm, edge, stop, reference, freq):
@@ -232,8 +228,6 @@ def measure(path, freq, final_cases, names):
         stop = next_falls[0] if next_falls else time[-1] - REFERENCE_PERIODS * period
         if case in final_cases:
             reference = after
-        elif case == 1:
-            reference = before
         else:
             reference = reference_window(time, vout, vcm, fall - period, freq)
         figures.append((name, settle_time(time, vout, vcm, edge, stop, reference, freq)))

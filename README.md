@@ -97,7 +97,8 @@ range over the corners (and samples, where the row has them). The datasheet
 (`doc/datasheet.md`) gives every row with its worst corner, and earlier runs on the schematic
 alone are quoted in `doc/design_review.rst` and `doc/crossings.md`. That `.ci/run` took
 17 minutes 21 seconds (1041 s) on 8 cores, with the two configurations signed off side by
-side, and a later clean-clone run of the same simulations at bf85564 took 1150 s
+side. Later clean-clone runs of the same simulations took 1150 s at bf85564 and 1393 s
+(23 minutes 13 seconds) at 4c07857, so CI does not yet hold its 20 minutes on every run
 (`doc/notes/ci-time.md`).
 
 | row | limit | figure | source | status |

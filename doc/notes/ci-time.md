@@ -156,6 +156,9 @@ side by side). About 60 % of a wakeup run went to factoring the matrix (29 of 51
 
 The clean-clone run at 50808e0, which the README quotes, took 1041 s: 670 s in the main
 configuration's simulations and 343 s in its planted faults. A clean-clone run at bf85564,
-whose simulations and figures are the same, took 1150 s (704 s and 409 s), so CI holds its
-20 minutes with a margin of about a tenth, and the pulse fault's runs, one after another,
-are the longest part of the faults.
+whose simulations and figures are the same, took 1150 s (704 s and 409 s), and the pulse fault's runs, one after another, are the longest part of the faults. A
+third clean-clone run of the same simulations, at 4c07857, whose figures are again the same,
+took 1393 s (978 s and 377 s), over the 20 minutes: every bench ran 1.4 to 1.9 times slower
+than at 50808e0 (wakeup 2149 against 1120 s, ac 1137 against 571 s), so the machine's own
+speed moves CI's time by more than the margin, and CI does not yet hold its limit on every
+run.

@@ -24,3 +24,12 @@ load on ENB1) moved the stop or removed it, so none of those was taken as the fi
 bench now holds 20 ns steps over each edge of the code pins, of EN and of RUN, and through
 every supply ramp. All seven corners of `function`, `powerdown` and `wakeup` then ran to
 their end.
+
+## With the power-down sequence
+
+With the sequencing logic in `bias_mirror`, two more runs stopped the same way in a local
+`signoff run`: `startup` at slow_cold with EN's 10 ns edge 50 us after the ramp (2 ns into
+the edge, trouble with vdd#branch), and `wakeup` at ff_cold_wcs, code 0, at the code change
+while asleep (trouble with xdut.enb1). Both decks now hold 5 ns steps over that edge itself,
+after which both runs ended; slowing the code pins' edges to 100 ns also let the wakeup run
+end, but the steps keep the stimulus as it was.

@@ -97,9 +97,13 @@ range over the corners (and samples, where the row has them). The datasheet
 (`doc/datasheet.md`) gives every row with its worst corner, and earlier runs on the schematic
 alone are quoted in `doc/design_review.rst` and `doc/crossings.md`. That `.ci/run` took
 17 minutes 21 seconds (1041 s) on 8 cores, with the two configurations signed off side by
-side. Later clean-clone runs of the same simulations took 1150 s at bf85564 and 1393 s
-(23 minutes 13 seconds) at 4c07857, so CI does not yet hold its 20 minutes on every run
-(`doc/notes/ci-time.md`).
+side. Later clean-clone runs of the same simulations took 1150 s at bf85564, 1393 s at
+4c07857 and 1425 s at 0e3eaf8 (beside two bench runs of our own), over the 20 minutes, because this machine's speed varies by
+up to a factor of two. Since 6b26c23 the tests run beside the sign-off and signoff is given
+twice the machine's cores, so that its planted faults no longer run two at a time on idle
+cores; the clean-clone run at 6b26c23 took 18 minutes 55 seconds (1135 s), with every one
+of the 41 figures of `signoff/liavga.toml` the same as at 50808e0 (compared item by item),
+the faults in 169 s against 360 s (`doc/notes/ci-time.md`).
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -160,7 +164,7 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make signoff     # build the netlists and run the main benches through signoff
-make check       # tests, then signoff on every configuration, then the pending list
+make check       # tests and signoff on every configuration side by side, then the pending list
 ```
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest) and runs `make check`.

@@ -162,3 +162,43 @@ took 1393 s (978 s and 377 s), over the 20 minutes: every bench ran 1.4 to 1.9 t
 than at 50808e0 (wakeup 2149 against 1120 s, ac 1137 against 571 s), so the machine's own
 speed moves CI's time by more than the margin, and CI does not yet hold its limit on every
 run.
+
+## The planted faults' cores
+
+The clean-clone run at 0e3eaf8, whose simulations are those of 50808e0, took 1425 s (956 s
+in the main configuration's simulations, 360 s in its planted faults), beside two single-core
+bench runs of our own. The faults took a quarter of it. signoff runs each fault's row in a
+nested run with its cores divided by the number of faults, 8 // 5 = 1, and that run's pool
+holds two runs at a time. The pulse fault's 14 wakeup runs (713 s of run time) therefore went
+two by two for 360 s, and for its last 200 s six of the eight cores were idle.
+
+- `make check` now gives `signoff run` twice the machine's cores (`-j 16` on 8 cores), so each
+  fault gets three and the faults share the idle cores. The spec runs then go sixteen at a
+  time; they were already bound by the machine's throughput (eight at a time, each ran 2 to 3
+  times slower than alone: `function` at slow_cold_high took 65 s alone and 182 s in CI), so
+  their phase took the same time (956 s against 962 s).
+- The tests (86 s when beside the sign-off) run beside the two configurations.
+
+The clean-clone run at 6b26c23 took 1135 s: 956 s in the main configuration's simulations,
+169 s in its faults, with every figure the same as at 0e3eaf8.
+
+What did not cut the time, each tried on the wakeup deck:
+
+- Source stepping alone (`gminsteps=0`) solves the operating point in 200 iterations instead of
+  2200 at tt, to the same node voltages, but it fails at slow_cold and slow_cold_high, and in
+  the AC bench a second operating point after source stepping gave a gain 0.04 dB off the first.
+- The iteration limits at 200 instead of 500 halve the operating point's iterations, but the
+  planted pulse fault's operating point then fails at slow_cold and slow_cold_high, code 4.
+- `.nodeset` of 32 nodes at their tt values saved 8 % of the operating point's iterations.
+- A 4 MHz pacing tone in place of the 20 ns pulse trains cut the time points by 30 %, but the
+  rejected points rose from 419 to 735 and the run time stayed the same.
+- Pulse trains with corners every 40 ns stopped with timestep too small at slow_cold, code 0,
+  at the code change.
+- The 10 ns and 100 ns pulses in runs of their own: the figures were the same and each
+  corner's pair of runs was 20 % shorter than the one run, but the runs added 14 operating
+  points, so the total time stayed the same.
+
+Each EN edge costs about 1000 time points (the latches and the sequencing logic switch in
+nanoseconds), the tone windows between them about 15 points a microsecond, and the operating
+point of the wakeup deck about a fifth of a run. Simulated time between edges is cheap, so
+shortening the sleeps or the records would save little.

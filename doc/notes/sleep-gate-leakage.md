@@ -48,3 +48,11 @@ the gates' level. VG and VCX do not move with this edit; their losses go through
 devices with VG or VCX on their gates (MS in `vga_core`, MTC in `cmfb_amp`, MLS in
 `vga_sources`, and MA, NXC, NCC and PX in `gm_servo`), whose channels this edit leaves as
 they were.
+
+At fast_hot, on the same trial netlist, ngspice's `show ... : ids` gave 179 nA in each tail
+and 357 nA in the source switch, each with its gate at VSS, against 78 nA from each PMOS
+load M5 and M6 with its gate at VDD. The tails' and the switch's off current at 125 C thus
+outweighs the loads', and the pair's sources and drains settle low. A sleep state that keeps
+the pair's oxide free of field at 125 C needs either less off current below the pair than
+above it, or the channels held near the gates' level by something that does not draw on the
+held charge.

@@ -56,3 +56,9 @@ outweighs the loads', and the pair's sources and drains settle low. A sleep stat
 the pair's oxide free of field at 125 C needs either less off current below the pair than
 above it, or the channels held near the gates' level by something that does not draw on the
 held charge.
+
+A larger switch (200/0.5 um in place of 100/0.13 um, same trial) made it worse. Its off
+current was 7.2 nA at tt and 392 nA at fast_hot, against 0.23 and 78 nA from each load, and
+S1 and the outputs settled at 7 mV at tt and 4 mV at fast_hot. How high the channels float
+depends on a ratio of off currents that moves with every size and corner, which points to an
+active hold.

@@ -13,6 +13,13 @@ liavga wakeup: gain and output CM after EN rises from a held power-down, under a
 .option noopiter
 .option itl1=500 itl2=500
 
+* The main configuration's gmin of 1e-10 S, set for the decoder's latches in the supply
+* ramps, puts that conductance across every junction. Across the held nodes' devices it
+* drained 2.8 of the 3.3 nA that the gates lost asleep at slow_cold, and it held the pair's
+* floating channels low at ff_cold_wcs (doc/notes/sleep-gate-leakage.md). This deck has no
+* supply ramp, so it takes ngspice's own 1e-12 S and the droop is the devices' own.
+.option gmin=1e-12
+
 * KLU takes this bench's run at tt from 51 to 15 s, 29 s of it in factoring the matrix
 * under the default solver. The held nodes' droop and the wake times came out the same under
 * both solvers, the wakes to within two 0.25 us windows, at tt, slow_cold, fast_hot and
@@ -26,15 +33,16 @@ liavga wakeup: gain and output CM after EN rises from a held power-down, under a
 * 0: 50 us asleep, then 1 us; at code 0 then 6 us with the code pins moved to code 4.
 * 1: EN low for 10 ns, then for 100 ns.
 * 2: 50 us asleep with the VOCM pin at 0 V from 10 us in until 1 us before EN rises.
+* 3: 0.5 ms asleep, read over 30 us after EN rises.
 .param fall1=6u
-.param rise1={sequence == 1 ? 6.01u : 56u}
+.param rise1={sequence == 1 ? 6.01u : sequence == 3 ? 506u : 56u}
 .param fall2={sequence == 0 ? 76u : sequence == 1 ? 14u : 1}
 .param rise2={sequence == 0 ? 77u : sequence == 1 ? 14.1u : 1.001}
 .param change={sequence == 0 && code < 2 ? 1 : 0}
 .param fall3={change ? 92u : 2}
 .param rise3={change ? 98u : 2.001}
 .param code_change={change ? 95u : 3}
-.param stop_time={change ? 113u : sequence == 0 ? 93u : sequence == 1 ? 29.1u : 72u}
+.param stop_time={change ? 113u : sequence == 0 ? 93u : sequence == 1 ? 29.1u : sequence == 3 ? 536u : 72u}
 .param long_sleep={sequence == 1 ? 0 : 1}
 Vdd vdd 0 {vdd}
 Ven en_source 0 pwl(0 {vdd} {fall1} {vdd} {fall1+2n} 0 {rise1} 0 {rise1+2n} {vdd}
@@ -90,14 +98,14 @@ Rstep7 step7 0 1k
 
 .control
 set num_threads=1
-save sp sn en outp outn xdut.run xdut.join xdut.vctrl xdut.vg xdut.vcx xdut.xcore.gp xdut.xcore.gn
+save sp sn en outp outn iref xdut.run xdut.join xdut.vctrl xdut.vg xdut.vcx xdut.xcore.gp xdut.xcore.gn
 tran 20n $&stop_time 0 1u
 
 * RECORD
 * measure/wakeup.py fits the 1 MHz tone in 1 us windows after each rising edge of EN, and
 * judges each wake against the gain before its power-down or at the end of the record. It
-* also reads RUN and JOIN, VG's lowest point once the gates have rejoined it, and the held
-* nodes at each edge.
+* also reads RUN and JOIN, VG's lowest point once the gates have rejoined it, the held
+* nodes at each edge, and the outputs' common mode and IREF's pin just before EN rises.
 let vin = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
@@ -109,9 +117,10 @@ let vg = v(xdut.vg)
 let vcx = v(xdut.vcx)
 let gp = v(xdut.xcore.gp)
 let gn = v(xdut.xcore.gn)
+let iref = v(iref)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt vin vout vcm enable run join vctrl vg vcx gp gn
+wrdata wakeup.txt vin vout vcm enable run join vctrl vg vcx gp gn iref
 if sequence = 0
   echo "wakeup_us before" > wakeup_cases.txt
   echo "short_us before" >> wakeup_cases.txt
@@ -125,6 +134,9 @@ if sequence = 1
 end
 if sequence = 2
   echo "vocm_us before" > wakeup_cases.txt
+end
+if sequence = 3
+  echo "long_us before" > wakeup_cases.txt
 end
 .endc
 .end

@@ -12,6 +12,8 @@ DROOP_SLEEP = 20e-6
 MIN_POINTS_PER_PERIOD = 8
 WINDOW_STEP = 0.25
 GAIN_TOLERANCE_DB = 0.1
+# A first-order return comes within GAIN_TOLERANCE_DB after this many time constants.
+TAU_PER_SETTLE = math.log(1 / (1 - 10 ** (-GAIN_TOLERANCE_DB / 20)))
 CM_TOLERANCE = 5e-3
 REFERENCE_PERIODS = 3
 
@@ -230,9 +232,19 @@ def measure(path, freq, final_cases, names):
             reference = after
         else:
             reference = reference_window(time, vout, vcm, fall - period, freq)
-        figures.append((name, settle_time(time, vout, vcm, edge, stop, reference, freq)))
+        settle = settle_time(time, vout, vcm, edge, stop, reference, freq)
+        figures.append((name, settle))
 
         stem = name[:-len("_us")]
+        # The time constant of a first-order wake that comes within the gain tolerance at the
+        # same time, which the Verilog-A model takes as its wake_us.
+        if settle is not None:
+            figures.append((f"{stem}_tau_us", settle / TAU_PER_SETTLE))
+        # The levels that the pins sit at just before EN rises, for a sleep long enough to read.
+        if edge - fall >= SHORT_SLEEP:
+            figures.append((f"{stem}_out_asleep_v", window_mean(time, vcm, edge - 1e-6, edge)))
+            if "iref" in record:
+                figures.append((f"{stem}_iref_asleep_v", window_mean(time, record["iref"], edge - 1e-6, edge)))
         delays = {}
         for line in ("run", "join"):
             if line in record:

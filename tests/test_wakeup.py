@@ -330,3 +330,28 @@ def test_command_fails_without_figures(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_wake_time_constant_of_a_first_order_return(tmp_path):
+    # A first-order return with tau = 2 us reads a wake time constant of 2 us, within the
+    # 0.25 us steps of the windows; a factor of 2 either way falls outside.
+    tau = 2e-6
+    path = record(tmp_path / "w.txt",
+                  amplitude=lambda t: 0.2 * (1 - math.exp(-(t - RISE1) / tau)) if RISE1 <= t < FALL2 else 0.2)
+    figures = run(path)
+    assert figures["first_tau_us"] == pytest.approx(tau, rel=0.1)
+    assert figures["second_tau_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_levels_asleep_read_just_before_the_rise(tmp_path):
+    # The outputs sink from 0.65 V to 0.2 V and IREF sits at 0.1 V through the 10 us sleep;
+    # both are read over the last microsecond before EN rises, not before the fall. The 1 us
+    # sleep is too short to read.
+    def cm(t):
+        return 0.2 if FALL1 + 2e-6 < t < RISE1 else 0.65
+    def iref(t, enable):
+        return 0.1 if enable < 0.5 else 0.64
+    figures = run(record(tmp_path / "w.txt", cm=cm, extra={"iref": iref}))
+    assert figures["first_out_asleep_v"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["first_iref_asleep_v"] == pytest.approx(0.1, abs=1e-3)
+    assert "second_out_asleep_v" not in figures

@@ -5,7 +5,7 @@
 Xdecoder g0 g1 g2 en enb1 enb2 enb3 enb4 pd pd_b vdd 0 gain_decoder
 Xdrivers enb1 enb2 enb3 enb4 gt0 gt1 gt2 gt3 gt4 vctrl_load 0 gate_drivers
 Xcore inp inn outp outn vcms s1 s2 gt0 gt1 gt2 gt3 gt4 vctrl_load ta tb rs vg vgb md vbt vdd 0 vga_core
-Xsources outp outn s1 s2 md vcmfb_load vbt vg vdd 0 sleep_b vga_sources
+Xsources outp outn s1 s2 md vcmfb_load vbt vg vdd 0 sleep sleep_b vga_sources
 Xservo vg vbt vbn vbp na q vcx_load vdd 0 sleep sleep_b gm_servo
 Xservo_ota q na vcx_drive vbn vdd 0 run run_b sleep_b servo_ota
 Xcmfb vcms vocm vcmfb_drive vbt vg vdd 0 sleep_b cmfb_amp

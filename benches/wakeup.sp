@@ -33,7 +33,8 @@ liavga wakeup: gain and output CM after EN rises from a held power-down, under a
 * 0: 50 us asleep, then 1 us; at code 0 then 6 us with the code pins moved to code 4.
 * 1: EN low for 10 ns, then for 100 ns.
 * 2: 50 us asleep with the VOCM pin at 0 V from 10 us in until 1 us before EN rises.
-* 3: 0.5 ms asleep, read over 30 us after EN rises.
+* 3: 0.5 ms asleep, read over 30 us after EN rises; no row reads it yet (the wake after a
+*    long sleep, doc/notes/sleep-gate-leakage.md).
 .param fall1=6u
 .param rise1={sequence == 1 ? 6.01u : sequence == 3 ? 506u : 56u}
 .param fall2={sequence == 0 ? 76u : sequence == 1 ? 14u : 1}

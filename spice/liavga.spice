@@ -7,7 +7,7 @@
 Xdecoder G0 G1 G2 EN ENB1 ENB2 ENB3 ENB4 PD PD_B VDD VSS gain_decoder
 Xdrivers ENB1 ENB2 ENB3 ENB4 GT0 GT1 GT2 GT3 GT4 VCTRL VSS gate_drivers
 Xcore INP INN OUTP OUTN VCMS S1 S2 GT0 GT1 GT2 GT3 GT4 VCTRL TA TB RS VG VGB MD VBT VDD VSS vga_core
-Xsources OUTP OUTN S1 S2 MD VCMFB VBT VG VDD VSS SLEEP_B vga_sources
+Xsources OUTP OUTN S1 S2 MD VCMFB VBT VG VDD VSS SLEEP SLEEP_B vga_sources
 Xservo VG VBT VBN VBP NA Q VCX VDD VSS SLEEP SLEEP_B gm_servo
 Xservo_ota Q NA VCX VBN VDD VSS RUN RUN_B SLEEP_B servo_ota
 Xcmfb VCMS VOCM VCMFB VBT VG VDD VSS SLEEP_B cmfb_amp

@@ -30,11 +30,11 @@ far above crossover} 760 80 0 0 0.25 0.25 {}
 T {matched to M5T} 1120 80 0 0 0.25 0.25 {}
 N 20 400 60 400 {lab=VBT}
 N 100 400 160 400 {lab=VSS}
-N 100 340 100 370 {lab=D3}
+N 100 340 100 370 {lab=S1}
 N 100 430 100 460 {lab=VSS}
 N 380 400 420 400 {lab=VBT}
 N 460 400 520 400 {lab=VSS}
-N 460 340 460 370 {lab=D4}
+N 460 340 460 370 {lab=S2}
 N 460 430 460 460 {lab=VSS}
 N 20 0 60 0 {lab=VBPT}
 N 100 0 160 0 {lab=VDD}
@@ -74,6 +74,7 @@ C {ipin.sym} -300 240 0 0 {name=p7 lab=VBT}
 C {ipin.sym} -300 280 0 0 {name=p8 lab=VG}
 C {iopin.sym} -300 320 0 1 {name=p9 lab=VDD}
 C {iopin.sym} -300 360 0 1 {name=p10 lab=VSS}
+C {ipin.sym} -300 400 0 0 {name=p100 lab=PD}
 C {ipin.sym} -300 440 0 0 {name=p101 lab=PD_B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=M3
 l=1.25u
@@ -85,7 +86,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 400 0 0 {name=l10 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 160 400 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 100 340 0 1 {name=l12 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 100 340 0 1 {name=l12 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 100 460 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 400 0 0 {name=M4
 l=1.25u
@@ -97,7 +98,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 380 400 0 0 {name=l14 sig_type=std_logic lab=VBT}
 C {lab_pin.sym} 520 400 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 340 0 1 {name=l16 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 460 340 0 1 {name=l16 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 460 460 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=M5
 l=4u
@@ -240,45 +241,41 @@ C {lab_pin.sym} 20 1400 0 0 {name=l1001 sig_type=std_logic lab=PD_B}
 C {lab_pin.sym} 160 1400 0 1 {name=l1002 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 1340 0 1 {name=l1003 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 1460 0 1 {name=l1004 sig_type=std_logic lab=VBPT}
-T {tails' drain switches, open asleep so that
-S1, S2 and the outputs float up towards the
-pair's gates and no field is left on its oxide;
-in the drain they leave the tails' Vgs, and so
-their match to MSN and MLC, as it was; 100 um
-drop 1.1 to 4.5 mV at 180 uA; twice as wide
-leaks twice as much asleep} 400 1480 0 0 0.25 0.25 {}
-N 380 1400 420 1400 {lab=PD_B}
+T {outputs to VSS in power-down,
+which also empties S1 and S2
+through the pair} 400 1480 0 0 0.25 0.25 {}
+N 380 1400 420 1400 {lab=PD}
 N 460 1400 520 1400 {lab=VSS}
-N 460 1340 460 1370 {lab=S1}
-N 460 1430 460 1460 {lab=D3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1400 0 0 {name=MS3
+N 460 1340 460 1370 {lab=OUTP}
+N 460 1430 460 1460 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1400 0 0 {name=MOP
 l=0.13u
-w=100u
-ng=10
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 1400 0 0 {name=l1005 sig_type=std_logic lab=PD_B}
+C {lab_pin.sym} 380 1400 0 0 {name=l1005 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 520 1400 0 1 {name=l1006 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 1340 0 1 {name=l1007 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 460 1460 0 1 {name=l1008 sig_type=std_logic lab=D3}
-N 740 1400 780 1400 {lab=PD_B}
+C {lab_pin.sym} 460 1340 0 1 {name=l1007 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 460 1460 0 1 {name=l1008 sig_type=std_logic lab=VSS}
+N 740 1400 780 1400 {lab=PD}
 N 820 1400 880 1400 {lab=VSS}
-N 820 1340 820 1370 {lab=S2}
-N 820 1430 820 1460 {lab=D4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MS4
+N 820 1340 820 1370 {lab=OUTN}
+N 820 1430 820 1460 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MON
 l=0.13u
-w=100u
-ng=10
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1400 0 0 {name=l1009 sig_type=std_logic lab=PD_B}
+C {lab_pin.sym} 740 1400 0 0 {name=l1009 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 880 1400 0 1 {name=l1010 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 1340 0 1 {name=l1011 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 820 1460 0 1 {name=l1012 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 820 1340 0 1 {name=l1011 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 820 1460 0 1 {name=l1012 sig_type=std_logic lab=VSS}
 T {opens the reference branch under
 the cascode MLS, where its drop
 does not move the loads' current;

@@ -44,5 +44,8 @@ T {VSS} -75 34 0 0 0.2 0.2 {}
 T {@symname} -80 -90 0 0 0.3 0.3 {}
 T {@name} -80 105 0 0 0.2 0.2 {}
 L 4 80 60 100 60 {}
-B 5 97.5 57.5 102.5 62.5 {name=PD_B dir=in}
-T {PD_B} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=PD dir=in}
+T {PD} 75 54 0 1 0.2 0.2 {}
+L 4 80 80 100 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=PD_B dir=in}
+T {PD_B} 75 74 0 1 0.2 0.2 {}

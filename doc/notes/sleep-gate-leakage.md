@@ -1,64 +1,96 @@
-# Where the held nodes leak asleep
+# Where the held nodes leak asleep, and the pair's channels let float
 
-The wake after a long power-down depends on how much charge the held nodes lose, so a bench
-of its own, `benches/sleepleak.sp`, holds each of them at its working value with EN low and
-prints the current that it loses (positive: the node droops; negative: it rises). It solves
-the operating point with EN high, then puts a source at each node's value through 1 Ohm and
-drops EN. No row reads it yet.
+The wake after a long power-down depends on the charge that the held nodes lose: the pair's
+gates GP and GN on their 8 pF, VCTRL and VCX. VG is not held; it falls to VSS with the bias.
+`benches/sleepleak.sp` holds each held node at its working value with EN low and prints the
+current that it loses (positive: the node droops; negative: it rises). It solves the operating
+point with EN high, then puts a source at each node's value through 1 Ohm and drops EN. No row
+reads it.
 
-`signoff sim signoff/liavga.toml sleepleak -j 8`, code 4, `vga_core` extracted and the other
-cells from their schematics, on the design as built (outputs pulled to VSS, tails' sources
-on VSS), in nA:
+## Before: the channels at VSS
 
-| corner | VG | GP, GN | VCTRL | VCX |
-|---|---|---|---|---|
-| tt | 0.70 | 1.65 | 2.95 | 0.047 |
-| slow_cold | 0.12 | 0.55 | 0.72 | 0.005 |
-| slow_cold_high | 0.12 | 0.57 | 0.76 | 0.010 |
-| fast_hot | -4.17 | 4.64 | 20.1 | -3.95 |
-| fast_hot_low | -3.74 | 4.44 | 19.2 | -4.25 |
-| ff_cold_wcs | 1.77 | 5.02 | 5.80 | 0.175 |
-| ss_hot_bcs | -1.09 | 0.49 | 1.60 | -0.344 |
+`signoff sim signoff/liavga.toml sleepleak -j 7`, code 4, `vga_core` extracted and the other
+cells from their schematics, on the design at 13dd72b (outputs pulled to VSS, tails' drains on
+S1 and S2), in nA:
 
-The gates' 1.65 nA at tt, against the 0.22 V/ms that the wake bench showed, puts about
-7.5 pF on each gate. VCTRL loses the
-most, through the gates of the triode switches, whose channels sit at S1 and S2, at VSS.
+| corner | GP, GN | VCTRL | VCX |
+|---|---|---|---|
+| tt | 1.65 | 2.95 | 0.047 |
+| slow_cold | 0.55 | 0.72 | 0.005 |
+| slow_cold_high | 0.57 | 0.76 | 0.010 |
+| fast_hot | 4.43 | 20.1 | -3.95 |
+| fast_hot_low | 4.24 | 19.2 | -4.25 |
+| ff_cold_wcs | 5.02 | 6.42 | 0.175 |
+| ss_hot_bcs | 0.27 | 1.60 | -0.344 |
 
-## A first trial: the pair's channels let float
+S1, S2 and the outputs sat at VSS under gates at 0.6 to 0.72 V, so the pair's channels were
+inverted and its oxide passed the gates' charge to them: at slow_cold ngspice's `show` gave
+17 pA of gate current in each of the 32 fingers of a side, 0.55 nA in all. VCTRL lost its
+charge the same way through the triode switches, whose channels sit at S1 and S2. The wake
+bench's 0.5 ms sleep (`wakeup`, sequence 3, code 4) read 24.5 us at tt, 15.25 us at fast_hot,
+and no settled wake within 30 us at ff_cold_wcs (with either gmin below) and at slow_cold
+(with 1e-12 S).
 
-The same bench on a trial edit of the built `vga_sources` netlist (not committed): both
-tails' sources joined and opened by one NMOS of 100/0.13 um driven by PD_B, and the
-outputs' pull-downs XMOP and XMON removed.
+## gmin
 
-| corner | VG | GP, GN | VCTRL | VCX | S1 and the outputs float to |
-|---|---|---|---|---|---|
-| tt | 0.66 | 0.087 | 0.45 | 0.047 | 0.26 V |
-| slow_cold | 0.11 | 0.000 | 0.035 | 0.005 | |
-| slow_cold_high | 0.12 | -0.001 | 0.037 | 0.010 | |
-| fast_hot | -4.42 | 1.16 | 11.3 | -3.95 | 0.13 V |
-| fast_hot_low | -4.01 | 1.55 | 12.4 | -4.25 | |
-| ff_cold_wcs | 1.71 | -0.005 | 0.25 | 0.175 | 0.65 V (S1), 0.86 V (outputs) |
-| ss_hot_bcs | -1.13 | -0.005 | 0.087 | -0.345 | |
+The main configuration sets gmin to 1e-10 S for the decoder's latches in the supply ramps.
+ngspice puts it across every junction, and the held nodes' floating neighbours are held to VSS
+through it: at slow_cold the bench read 3.34 nA from each gate with it and 0.546 nA, the
+pair's own gate current, with ngspice's default of 1e-12 S. In the wake bench at ff_cold_wcs,
+with the tails' sources opened (the first trial below), the gates drooped 312 mV/ms with
+1e-10 S and rose 1.6 mV/ms with 1e-12 S. The wake and leakage decks, which have no supply ramp, now take
+1e-12 S, so that what they read is the devices' own leakage. Every wake row ran to its end at
+every corner with it.
 
-The gates' loss falls 19 times at tt and to nothing at the cold corners, but at fast_hot the
-sources and drains float only to 0.13 V, so the pair's channels are still inverted and the
-gates lose 1.2 nA. Something at 125 C pulls S1, S2 and the outputs down harder than the
-loads' leakage lifts them, so letting them float is not enough there: they need holding near
-the gates' level. VG and VCX do not move with this edit; their losses go through the other
-devices with VG or VCX on their gates (MS in `vga_core`, MTC in `cmfb_amp`, MLS in
-`vga_sources`, and MA, NXC, NCC and PX in `gm_servo`), whose channels this edit leaves as
-they were.
+## The channels let float, and why it is not in the design yet
 
-At fast_hot, on the same trial netlist, ngspice's `show ... : ids` gave 179 nA in each tail
-and 357 nA in the source switch, each with its gate at VSS, against 78 nA from each PMOS
-load M5 and M6 with its gate at VDD. The tails' and the switch's off current at 125 C thus
-outweighs the loads', and the pair's sources and drains settle low. A sleep state that keeps
-the pair's oxide free of field at 125 C needs either less off current below the pair than
-above it, or the channels held near the gates' level by something that does not draw on the
-held charge.
+Asleep, the tails' drains left S1 and S2 through two NMOS switches of 100/0.13 um that PD_B
+opened, and the outputs' pull-downs went. With nothing left to hold them, S1, S2 and the
+outputs floated up towards the gates. The same bench on that design (da3196e):
 
-A larger switch (200/0.5 um in place of 100/0.13 um, same trial) made it worse. Its off
-current was 7.2 nA at tt and 392 nA at fast_hot, against 0.23 and 78 nA from each load, and
-S1 and the outputs settled at 7 mV at tt and 4 mV at fast_hot. How high the channels float
-depends on a ratio of off currents that moves with every size and corner, which points to an
-active hold.
+| corner | GP, GN | VCTRL | VCX |
+|---|---|---|---|
+| tt | 0.49 | 1.15 | 0.047 |
+| slow_cold | 0.000 | 0.036 | 0.005 |
+| slow_cold_high | -0.001 | 0.037 | 0.010 |
+| fast_hot | 3.24 | 17.1 | -3.95 |
+| fast_hot_low | 3.23 | 16.8 | -4.25 |
+| ff_cold_wcs | 0.000 | 0.31 | 0.175 |
+| ss_hot_bcs | -0.22 | 0.090 | -0.344 |
+
+In the wake bench (`signoff sim signoff/liavga.toml wakeup -j 8`) the 0.5 ms sleep then read
+2.75 to 14.75 us over the seven corners against a limit of 20 us, and every wake row was met,
+the 50 us sleep at ff_cold_wcs too. At 125 C the tails' off current still pulled the floating
+channels down (to about 0.03 V at fast_hot in the bench above), so the gates drooped there
+about 0.17 V/ms and VCTRL about 0.48 V/ms.
+
+The clean-clone CI run of da3196e failed on three items that the wake benches do not run:
+
+- `hd3_12db` at ff_cold_wcs: the operating point failed in every method, the transient one
+  too.
+- `startup_enable_late` at slow_cold_high: timestep too small at EN's edge, 50 us in.
+- `gain_12db_mismatch`, sample 17 at slow_cold: the operating point at code 4 came only
+  through source stepping and gave 10.91 dB against 12.31 dB for the same sample before.
+
+The switches add the nodes D3 and D4 and move every operating point by a few millivolts, and
+this circuit's operating points and latch edges have given way before to changes that
+small (`decoder-latch-timestep.md`, `operating-point-iterations.md`). The change was taken out
+again (the design is as at 13dd72b). The wake and leakage benches keep ngspice's own gmin, the
+0.5 ms sleep (sequence 3, which no row reads yet) and the new figures.
+
+## What was tried on the way
+
+- Both tails' sources opened by one switch of 100/0.13 um, the outputs released (a trial edit
+  of the built netlist): the gates' loss fell to 0.087 nA at tt and 0.91 nA at fast_hot,
+  better than with the drain switches, but the wake bench's operating point at ff_cold_wcs
+  did not converge. With a switch of 50/0.13 um in each tail's source it converged, but the
+  switch's drop sits in the tails' Vgs and not in that of MSN, which copies them for the
+  replica, and `replica_midpoint` read 5.96 mV at fast_hot_low against its limit of 5 mV
+  (`signoff sim signoff/liavga.toml replica --samples 0`).
+- Drain switches of 200/0.13 um: the drop fell from 1.1 to 4.5 mV to 0.6 to 2.3 mV, but
+  asleep they leak twice as much (gates 0.96 nA at tt), and at slow_cold, code 0, the
+  operating point came out in another state, with the gain 1.97 dB low before the first sleep,
+  so four wake rows gave no value there. The 100 um switches cost `gain_0db` 0.04 dB at
+  ss_hot_bcs (-0.320 dB against -0.281 dB), through the tails' Vds.
+- A PMOS of 2/0.13 um from VDD to each output, to lift the floating outputs by its own off
+  current: S1 rose from 0.134 to 0.139 V at tt, because the switches' off current is larger.

@@ -299,11 +299,17 @@ def main(argv=None):
     except MeasureError as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
+    # A wake that has not settled has no figure, and neither have the other wakes of the run
+    # under the same name: the row takes the worst of a run's values, and the one that is
+    # missing is the worst, so printing the others would let the row pass without it.
+    unsettled = {name for name, value in figures if value is None and not name.endswith("_delay_us")}
     for name, value in figures:
         if value is None and name.endswith("_delay_us"):
             print(f"wakeup: {name} not printed, the enable stayed high through the sleep")
         elif value is None:
             print(f"wakeup: {name} has not settled at the end of its span")
+        elif name in unsettled:
+            print(f"wakeup: {name} not printed, another wake under its name has not settled")
         elif name.endswith("_us"):
             print(f"{name} = {value * 1e6:.3f}")
         else:

@@ -355,3 +355,26 @@ def test_levels_asleep_read_just_before_the_rise(tmp_path):
     assert figures["first_out_asleep_v"] == pytest.approx(0.2, abs=1e-3)
     assert figures["first_iref_asleep_v"] == pytest.approx(0.1, abs=1e-3)
     assert "second_out_asleep_v" not in figures
+
+
+@pytest.mark.parametrize("unsettled_first", [True, False])
+def test_an_unsettled_wake_withholds_its_name_either_order(tmp_path, capsys, unsettled_first):
+    # Two wakes under one name, as the pulse sequence writes them: one settles at once and the
+    # other never does. Neither value of that name is printed, in either order, so the row
+    # reads no value instead of the settled one alone.
+    # Unsettled first: the gain stays low from the first wake to the second fall, and the
+    # second wake, judged against the end of the record, settles at once.
+    bad_from, bad_to = (RISE1, FALL2) if unsettled_first else (RISE2, STOP)
+    path = record(tmp_path / "w.txt",
+                  amplitude=lambda t: 0.1 if bad_from <= t < bad_to else 0.2)
+    second = "end" if unsettled_first else "before"
+    (tmp_path / "wakeup_cases.txt").write_text(f"pulse_us before\npulse_us {second}\n")
+    figures = dict(wakeup.measure(str(path), FREQ, {2} if unsettled_first else set(),
+                                  ["pulse_us", "other_us"]))
+    assert figures["pulse_us"] is None if unsettled_first else figures["pulse_us"] is not None
+    assert (figures["other_us"] is None) != unsettled_first
+    assert wakeup.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "pulse_us has not settled" in out
+    assert not any(line.startswith("pulse_us =") for line in out.splitlines())
+    assert "gain_before_db =" in out

@@ -23,9 +23,9 @@ signoff: netlists
 # once it ends. The drawn core's run is short and takes cores that the main one leaves idle.
 # signoff hands each planted fault its cores divided by the number of faults (one of eight
 # for five faults, which its pool runs two at a time), so the longest fault's runs went two
-# by two while the other cores idled. Twice the machine's cores gives each fault three;
-# the spec runs then share the cores sixteen at a time (doc/notes/ci-time.md).
-SIGNOFF_CORES ?= $(shell echo $$((2 * $$(nproc))))
+# by two while the other cores idled. Three times the machine's cores gives each fault four;
+# the spec runs then share the cores 24 at a time (doc/notes/ci-time.md).
+SIGNOFF_CORES ?= $(shell echo $$((3 * $$(nproc))))
 
 check: netlists layout
 	mkdir -p build/logs

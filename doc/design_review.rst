@@ -11,7 +11,10 @@ signed-off design with ``vga_core`` drawn, and P1 to P4 from the review of the p
 plan. That review's other findings (V12 to V16, V18 to V20) and P5, which belongs to the
 drawn macro, are listed in ``signoff/pending`` until they are built. W2 to W6 come from the
 review of the power-down as built; W1, the held gate bias drooping through the pair's own
-oxide, is listed in ``signoff/pending`` until it is built.
+oxide, is listed in ``signoff/pending`` until it is built. Where the held nodes lose their
+charge, per corner, and a first trial that let the pair's channels float, met every wake row
+in the wake bench and failed three other rows in CI, are in
+``doc/notes/sleep-gate-leakage.md``.
 
 "Now" quotes the schematic sign-off run ``signoff run signoff/liavga.toml`` over the five
 corners of the lock and the two crossings kept as corners (ss_hot_bcs, ff_cold_wcs), unless

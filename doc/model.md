@@ -36,7 +36,10 @@ its loops on a wake, and the model does not show that.
 transistors after 50 us asleep at six corners (`doc/datasheet.md`). The model has no slow
 tail like the one at ff_cold_wcs, and none of the transistors' sequence (the gain returns
 only once RUN and JOIN have risen). The EN behaviour is not compared against the transistors
-by any row: no bench fits `wake_us`, and the `model` bench holds EN high in both decks.
+by any row: no bench fits `wake_us`, and the `model` bench holds EN high in both decks. The
+wakeup bench prints, for every wake, `*_tau_us`: the time constant of a first-order return
+that comes within 0.1 dB when the transistors do (their wake time over 4.47), from which
+`wake_us` is to be taken once the wake no longer depends on the sleep's length.
 
 | parameter | default | meaning |
 |---|---|---|

@@ -41,3 +41,11 @@ power-down moved past a longer record, run outside CI; in CI the wake has not se
 the end of its 20 us span). The same holds with VOCM at 0 V while asleep. The fix belongs
 to W1 of the review: no field on a held node's oxide while asleep, and a fast settle of
 the gates' common mode.
+
+## The main configuration's gmin
+
+Part of the droop measured here was the simulator's. gmin of 1e-10 S across every junction
+drained 2.8 of the 3.3 nA that each gate lost at slow_cold, and in a trial at ff_cold_wcs it
+made the difference between the gates drooping 312 mV/ms and rising 1.6 mV/ms. The wake and
+leakage decks now take ngspice's own 1e-12 S, and the figures above, read with 1e-10 S, are
+no longer what the wake bench prints (`sleep-gate-leakage.md`).

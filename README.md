@@ -84,7 +84,11 @@ The sleep current, each wake-up case per corner and code, the enables' delays an
 nodes' steps are in the datasheet. After 50 us asleep the wake-up misses its 10 us at
 ff_cold_wcs, where the pair's gates droop through their own oxide while asleep
 (`doc/notes/wakeup-cold-gate-droop.md`), with and without VOCM, and both rows stand in
-`signoff/pending`.
+`signoff/pending`. Where each held node loses its charge, per corner, and a first trial of the
+fix, which let the pair's channels float and met every wake row but failed three other rows
+in CI, are in `doc/notes/sleep-gate-leakage.md`. The wake and leakage benches take ngspice's
+own gmin of 1e-12 S, because the main configuration's 1e-10 S drained the held nodes faster
+than their devices do.
 
 ## Results
 
@@ -103,7 +107,9 @@ up to a factor of two. Since 6b26c23 the tests run beside the sign-off and signo
 twice the machine's cores, so that its planted faults no longer run two at a time on idle
 cores; the clean-clone run at 6b26c23 took 18 minutes 55 seconds (1135 s), with every one
 of the 41 figures of `signoff/liavga.toml` the same as at 50808e0 (compared item by item),
-the faults in 169 s against 360 s (`doc/notes/ci-time.md`).
+the faults in 169 s against 360 s. The same work took 1108 s at 68395ac, and then 1245 s at
+c5a0d4e and 1225 s at 86fbf11 (three times the cores), over the 20 minutes, with the same 41
+figures and the benches that no commit touched 16 to 24 % slower (`doc/notes/ci-time.md`).
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|

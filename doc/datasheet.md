@@ -187,15 +187,20 @@ The limit is 10 us for every case. An EN pulse of 10 ns leaves RUN high, so noth
 the wake reads 0 us. At ff_cold_wcs the pair's gates droop through their own oxide while
 asleep and reach VG again only through 1 Mohm, and after 50 us asleep the gain has not
 settled 20 us after EN, the end of the bench's span, with or without VOCM. A run outside CI
-with a longer record read 28.75 us at code 0 and 55.25 us at code 4 (54.75 us with VOCM at
-0 V). Both rows are open (`notes/wakeup-cold-gate-droop.md`).
+with a longer record, and the earlier gmin of 1e-10 S, read 28.75 us at code 0 and 55.25 us
+at code 4 (54.75 us with VOCM at 0 V). Both rows are open (`notes/wakeup-cold-gate-droop.md`,
+`notes/sleep-gate-leakage.md`).
 
 When JOIN closes, the switch's own channel charge pulls VG down briefly. Over every wake of
 the run, from JOIN's rise, VG's lowest point is at most 27 mV below its value before the
 power-down, and VG spends at most 16 ns more than 5 mV below it.
 
 The held nodes' steps at both edges of the 50 us power-down and their drift while asleep, at
-code 4 in the same run. GN drifts some 45 mV/ms less than GP at every corner.
+code 4, from the clean-clone CI run at c5a0d4e, whose wake bench takes ngspice's own gmin of
+1e-12 S where the run at 50808e0 took the main configuration's 1e-10 S
+(`notes/sleep-gate-leakage.md`). Every figure of the table is as at 50808e0 except at
+ff_cold_wcs, where the larger gmin had made the drift 395 mV/ms for VCTRL, -35 mV/ms for VCX
+and -536 mV/ms for GP. GN drifts some 45 mV/ms less than GP at every corner.
 
 | corner | VCTRL fall | VCTRL rise | VCTRL drift | VCX fall | VCX rise | VCX drift | GP fall | GP rise | GP drift |
 |---|---|---|---|---|---|---|---|---|---|
@@ -205,13 +210,17 @@ code 4 in the same run. GN drifts some 45 mV/ms less than GP at every corner.
 | slow_cold_high | -16.7 mV | +13.8 mV | -29 mV/ms | -30.7 mV | +31.4 mV | -5 mV/ms | -44.0 mV | +44.1 mV | -63 mV/ms |
 | fast_hot_low | -19.1 mV | +33.0 mV | -807 mV/ms | -65.2 mV | +48.2 mV | +352 mV/ms | -44.6 mV | +44.4 mV | -353 mV/ms |
 | ss_hot_bcs | -16.4 mV | +6.2 mV | -77 mV/ms | -64.4 mV | +63.0 mV | +30 mV/ms | -41.9 mV | +42.2 mV | -83 mV/ms |
-| ff_cold_wcs | -18.3 mV | +12.5 mV | -395 mV/ms | -31.1 mV | +33.2 mV | -35 mV/ms | -47.1 mV | +42.3 mV | -536 mV/ms |
+| ff_cold_wcs | -18.1 mV | +13.1 mV | -233 mV/ms | -31.1 mV | +32.5 mV | -14 mV/ms | -46.8 mV | +44.4 mV | -337 mV/ms |
 
 Each step is the node's mean from 1 to 2 us after the fall, or from 2 to 3 us after the
 rise, against its mean over the 1 us before that edge, and the drift runs from 10 us into the
 power-down to its end. The gates step down and back as the pair's channel empties and
-refills under them. Power-downs longer than 50 us were not run, and the wake-up after them
-is not characterised here.
+refills under them. The outputs sit at VSS while asleep (under 1 mV in the same run) and
+IREF's pin at 2.6 to 5.0 mV. A first-order wake that comes within 0.1 dB when the
+transistors do has a time constant of 0.61 to 1.06 us at code 0 and 0.56 to 0.90 us at code
+4 (not settled at ff_cold_wcs). Power-downs longer than 50 us are not characterised here:
+the bench's 0.5 ms sleep has no row yet, and where each held node loses its charge, per
+corner, is in `notes/sleep-gate-leakage.md`.
 
 ## Curves
 

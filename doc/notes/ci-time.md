@@ -172,15 +172,27 @@ nested run with its cores divided by the number of faults, 8 // 5 = 1, and that 
 holds two runs at a time. The pulse fault's 14 wakeup runs (713 s of run time) therefore went
 two by two for 360 s, and for its last 200 s six of the eight cores were idle.
 
-- `make check` now gives `signoff run` twice the machine's cores (`-j 16` on 8 cores), so each
-  fault gets three and the faults share the idle cores. The spec runs then go sixteen at a
-  time; they were already bound by the machine's throughput (eight at a time, each ran 2 to 3
+- `make check` gave `signoff run` twice the machine's cores (`-j 16` on 8 cores), so each
+  fault got three and the faults shared the idle cores; since 86fbf11 it gives three times
+  (`-j 24`, four per fault). The spec runs then went sixteen at a time; they were already bound by the machine's throughput (eight at a time, each ran 2 to 3
   times slower than alone: `function` at slow_cold_high took 65 s alone and 182 s in CI), so
   their phase took the same time (956 s against 962 s).
 - The tests (86 s when beside the sign-off) run beside the two configurations.
 
 The clean-clone run at 6b26c23 took 1135 s: 956 s in the main configuration's simulations,
-169 s in its faults, with every figure the same as at 0e3eaf8.
+169 s in its faults, with every figure the same as at 0e3eaf8. Later clean-clone runs, each
+with the same 41 figures:
+
+| commit | what changed | total | spec | faults |
+|---|---|---|---|---|
+| 68395ac | a bench that no row runs | 1108 s | 943 s | 155 s |
+| c5a0d4e | the wake deck's gmin and its printed figures | 1245 s | 1031 s | 203 s |
+| 86fbf11 | three times the cores (four per fault) | 1225 s | 1043 s | 171 s |
+
+Between 68395ac and c5a0d4e the benches that neither commit touched (`startup`, `ac`,
+`function`, `hd3`, `cmfb`) took 16 to 24 % longer, so the machine's speed moves CI by more
+than the margin, and the 20 minutes do not hold on every run. The spec runs are bound by the
+machine's throughput, so only less simulation shortens them further.
 
 What did not cut the time, each tried on the wakeup deck:
 

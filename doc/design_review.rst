@@ -126,8 +126,8 @@ it names another run. The README gives the same rows with the core extracted.
      - With DC-coupled gates V_S spans 0.24 to 0.41 V over the corners (pair alone), and
        the pair area for offset makes it worse.
      - Blocks hd3 and the gain rows at the extremes
-     - The plan's fallback: AC coupling (8 pF, 1 Mohm as two rhigh segments, about
-       20 kHz) with the gate bias VG from MS.
+     - The plan's fallback: AC coupling (8 pF, 1 Mohm as two rhigh segments) with the
+       gate bias VG from MS.
      - ``hd3``, ``noise``
      - noise_12db 10.7 to 14.4 nV/rtHz (stretch, met).
    * - N3
@@ -477,4 +477,10 @@ it names another run. The README gives the same rows with the core extracted.
      - ``wakeup``, every run
      - RUN 0.95 to 2.54 us and JOIN 1.65 to 4.41 us after EN, quoted per corner in the
        datasheet with the held nodes' steps and drift (clean-clone CI run at 50808e0).
-
+   * - U1
+     - Documents offered a 20 kHz high-pass, any input common mode, 1 pF read as a maximum
+       load and a restored state after any sleep.
+     - Documentation
+     - They state what holds.
+     - None
+     - V18 and W1 stay pending.

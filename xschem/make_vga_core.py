@@ -248,7 +248,7 @@ def main():
     sheet.standalone(nmos("MSN", "RS", "VBT", "VSS", "25.6u", "1.25u", 4,
                           note="sink, 4 of the 32 fingers of M3:\nMS at the pair's density"), 460, 400)
     sheet.standalone(capacitor("CP", "INP", "GP", "73u",
-                               note="AC coupling, about 8 pF\nhigh-pass about 20 kHz"), 100, 0)
+                               note="AC coupling, about 8 pF\nhigh-pass moves with rhigh"), 100, 0)
     sheet.standalone(capacitor("CN", "INN", "GN", "73u", note="matched to CP"), 460, 0)
     sheet.standalone(resistor("RBP0", "GP", "BP", ("0.5u", "170u"), "rhigh",
                               note="gate bias from VGB, two in series\n"

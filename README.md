@@ -53,8 +53,8 @@ the committed sheet equal to a fresh run. The other sheets are sources, edited i
 | pin | use |
 |---|---|
 | VDD, VSS | 1.08 to 1.32 V supply |
-| INP, INN | input, AC coupled (high-pass about 20 kHz), any common mode |
-| OUTP, OUTN | output, 0.4 Vppd differential into 1 pF each, common mode at VOCM |
+| INP, INN | input, AC coupled through 8 pF with a 1 Mohm rhigh gate bias, any steady common mode (the high-pass corner moves with rhigh over the corners and is not held near 20 kHz) |
+| OUTP, OUTN | output, 0.4 Vppd differential, common mode at VOCM. Each needs its 1 pF load, because a lighter load lowers the CMFB loop's phase margin |
 | VOCM | output common-mode reference, 0.65 V, gate input |
 | IREF | 10 uA reference current into the IP; shunted to VSS in power-down (a few mV) |
 | G0, G1, G2 | gain code, CMOS levels at VDD, G0 is the LSB; held while EN is low, taken when EN rises |
@@ -73,20 +73,24 @@ loops are held and the pair's gates are cut from VG before the bias goes:
 | SLEEP_B | at once | last, once JOIN has fallen | keeps the bias lines, the outputs, IREF's shunt and the tails on |
 
 The drain loop (`ms_ota` with MS) runs whenever the bias is on, so VG is rebuilt once the
-bias returns, and it is not held while asleep. The nodes that carry the trimmed
-state are VCTRL, the gm servo's VCX and the pair's gates on their coupling capacitors. The
-devices that would drain VCTRL and VCX have their sources lifted to VDD while asleep, so
-their switches leak from the supply, and nothing joined to a pin reaches a held node. The
-code on G0 to G2 is held in latches while EN is low and taken when EN rises. A start-up aid
-in `ms_ota` lifts MD while VG is low, so the core starts when EN rises after the supply.
+bias returns, and it is not held while asleep. The nodes that carry the trimmed state are
+VCTRL, the gm servo's VCX and the pair's gates on their coupling capacitors, and they keep it
+across a short power-down only, because they drain while asleep. The devices that would drain
+VCTRL and VCX have their sources lifted to VDD while asleep, so their switches leak from the
+supply, and nothing joined to a pin reaches a held node. The code on G0 to G2 is held in
+latches while EN is low and taken when EN rises. A start-up aid in `ms_ota` lifts MD while VG
+is low, so the core starts when EN rises after the supply.
 
 The sleep current, each wake-up case per corner and code, the enables' delays and the held
 nodes' steps are in the datasheet. After 50 us asleep the wake-up misses its 10 us at
 ff_cold_wcs, where the pair's gates droop through their own oxide while asleep
 (`doc/notes/wakeup-cold-gate-droop.md`), with and without VOCM, and both rows stand in
-`signoff/pending`. Where each held node loses its charge, per corner, and a first trial of the
-fix, which let the pair's channels float and met every wake row but failed three other rows
-in CI, are in `doc/notes/sleep-gate-leakage.md`. The wake and leakage benches take ngspice's
+`signoff/pending`. After a power-down long enough for the circuit to reach its sleeping
+operating point, the wake misses its 10 us and takes up to the start-up time with EN late
+(startup_enable_late under Results). No row reads such a power-down yet (wakeup_long, with W1
+in `signoff/pending`). Where each held node loses its charge, per corner, and a first trial
+of the fix, which let the pair's channels float and met every wake row but failed three other
+rows in CI, are in `doc/notes/sleep-gate-leakage.md`. The wake and leakage benches take ngspice's
 own gmin of 1e-12 S, because the main configuration's 1e-10 S drained the held nodes faster
 than their devices do.
 

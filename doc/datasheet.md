@@ -17,8 +17,8 @@ automatic gain control search (`agc_search`) steps the code from two level flags
 | pin | direction | use |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | input | differential input, AC coupled (high-pass about 20 kHz), any common mode |
-| OUTP, OUTN | output | differential output, 0.4 Vppd into 1 pF each, common mode at VOCM |
+| INP, INN | input | differential input, AC coupled through 8 pF with a 1 Mohm rhigh gate bias, any steady common mode (the high-pass corner moves with rhigh over the corners and is not held near 20 kHz) |
+| OUTP, OUTN | output | differential output, 0.4 Vppd, common mode at VOCM. Each needs its 1 pF load, because a lighter load lowers the CMFB loop's phase margin |
 | VOCM | input | output common-mode reference, 0.65 V, gate input |
 | IREF | input | 10 uA reference current into the IP; shunted to VSS in power-down |
 | G0, G1, G2 | input | gain code, CMOS levels at VDD, G0 is the LSB; held while EN is low |
@@ -43,14 +43,18 @@ asserted (`doc/agc_search.md`).
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 125 C |
 | process | the kit's tt, ss and ff MOS corners with typical, wcs and bcs passives |
-| source | 1 kOhm differential, input common mode 0.85 V in the benches |
-| load | 1 pF per output |
+| source | 1 kOhm differential, steady input common mode (0.85 V in the benches) |
+| load | 1 pF on each output, needed by the CMFB loop (a lighter load lowers its phase margin) |
 | reference | 10 uA into IREF |
 
 The rows are judged at seven corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs),
 fast_hot (ff, 1.32 V, 125 C, bcs), slow_cold_high (ss, 1.32 V, -40 C, wcs), fast_hot_low (ff,
 1.08 V, 125 C, bcs), ss_hot_bcs (ss, 1.08 V, 125 C, bcs) and ff_cold_wcs (ff, 1.32 V, -40 C,
 wcs). Two more crossings were run once outside CI (`doc/crossings.md`).
+
+The input common mode must be settled before the gain is used and held across a power-down.
+A change of it passes the coupling capacitors to the pair's gates, and the gain moves until
+it has decayed through the 1 Mohm gate bias.
 
 ## Performance
 
@@ -116,9 +120,14 @@ specification and the power-down, all extracted in the same run.
 
 EN low puts liavga to sleep. The outputs go to VSS, IREF is shunted to VSS, and every bias
 line sits at a rail. VCTRL, the gm servo's VCX and the pair's gates are held on their
-capacitors, so a wake-up restores the trimmed state instead of starting over. VG is not held:
-the drain loop rebuilds it as soon as the bias returns. The gain code is latched while EN is
-low and taken when EN rises.
+capacitors, so a wake-up after a short power-down restores the trimmed state instead of
+starting over. They drain while asleep, and after a long power-down the wake can take as long
+as a start-up (see the end of this section). VG is not held: the drain loop rebuilds it as soon as
+the bias returns. The gain code is latched while EN is low and taken when EN rises.
+
+The input common mode must be held across a power-down. While asleep the pair's gates are cut
+from VG, so a change of the common mode stays on them, and after the wake the gain moves until
+it has decayed through the 1 Mohm gate bias.
 
 The sequence is made in `bias_mirror`. When EN rises, the bias returns at once, RUN releases
 the servo and replica OTAs once the bias has settled, and JOIN joins the pair's gate bias to
@@ -218,9 +227,14 @@ power-down to its end. The gates step down and back as the pair's channel emptie
 refills under them. The outputs sit at VSS while asleep (under 1 mV in the same run) and
 IREF's pin at 2.6 to 5.0 mV. A first-order wake that comes within 0.1 dB when the
 transistors do has a time constant of 0.61 to 1.06 us at code 0 and 0.56 to 0.90 us at code
-4 (not settled at ff_cold_wcs). Power-downs longer than 50 us are not characterised here:
-the bench's 0.5 ms sleep has no row yet, and where each held node loses its charge, per
-corner, is in `notes/sleep-gate-leakage.md`.
+4 (not settled at ff_cold_wcs).
+
+After a power-down long enough for the circuit to reach its sleeping operating point, the
+held nodes have drained and the wake misses 10 us. It then takes up to the start-up time with
+EN late, which the startup_enable_late row read as 27.2 to 80.1 us (80.1 us at ff_cold_wcs)
+in the clean-clone CI run at 50808e0. No row reads a long power-down yet (wakeup_long, in
+`signoff/pending` with W1). The bench's 0.5 ms sleep and where each held node loses its
+charge, per corner, are in `notes/sleep-gate-leakage.md`.
 
 ## Curves
 
@@ -243,6 +257,8 @@ model's compression and two-tone records are in `doc/model.md`.
 - After 50 us asleep the wake-up at ff_cold_wcs has not settled at the end of the bench's
   20 us span (28.75 us at code 0 and 55.25 us at code 4 in a run outside CI), against 10 us.
   Every other corner and every shorter power-down wakes within 4.75 us (Power-down above).
+- After a long power-down the wake misses 10 us and takes up to the start-up time with EN
+  late (Power-down above).
 - The Verilog-A model has no supply current, noise, offset or clipping, and its cubic term holds
   only near 0.4 Vppd. Its wake-up is first order with a time constant of 2 us that is set in
   the model, not fitted to the wakeup bench.

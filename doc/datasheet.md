@@ -121,9 +121,9 @@ specification and the power-down, all extracted in the same run.
 EN low puts liavga to sleep. The outputs go to VSS, IREF is shunted to VSS, and every bias
 line sits at a rail. VCTRL, the gm servo's VCX and the pair's gates are held on their
 capacitors, so a wake-up after a short power-down restores the trimmed state instead of
-starting over. They drain while asleep, and after a long power-down the wake can take as long
-as a start-up (see the end of this section). VG is not held: the drain loop rebuilds it as soon as
-the bias returns. The gain code is latched while EN is low and taken when EN rises.
+starting over. They drain while asleep, and after a long power-down the wake can take as
+long as a start-up (see the end of this section). VG is not held: the drain loop rebuilds it
+as soon as the bias returns. The gain code is latched while EN is low and taken when EN rises.
 
 The input common mode must be held across a power-down. While asleep the pair's gates are cut
 from VG, so a change of the common mode stays on them, and after the wake the gain moves until
